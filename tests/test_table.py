@@ -1,0 +1,49 @@
+import math
+
+import pytest
+
+from rumle import table
+
+
+def test_antisymmetric_and_falling():
+    entries = table.table(0.4, 0.8)
+    assert len(entries) == 17
+    assert entries[8] == 0
+    assert all(entries[n] == -entries[16 - n] for n in range(17))
+    assert all(later <= earlier for earlier, later in zip(entries, entries[1:]))
+
+
+def test_ends_at_the_bound():
+    # the residue is DAC minus input, so no ones means the DAC is above the input
+    entries = table.table(0.4, 0.8)
+    assert entries[0] == round(0.8 * 16)
+    assert entries[16] == -round(0.8 * 16)
+
+
+def test_search_matches_closed_form():
+    for sigma in (0.3, 0.52):
+        for ones in range(17):
+            assert table.estimate(ones, sigma, 0.8) == pytest.approx(table.closed_form(ones, sigma, 0.8), abs=1e-3)
+
+
+def test_twelve_ones():
+    # 12 of 16: 0.674 sigma below the DAC level
+    assert table.estimate(12, 0.4, 0.8) == pytest.approx(-0.4 * 0.6745, abs=2e-3)
+    assert table.table(0.4, 0.8)[12] == -4
+
+
+def test_scales_with_sigma():
+    assert table.estimate(10, 0.6, 2.0) == pytest.approx(2 * table.estimate(10, 0.3, 2.0), rel=0.01)
+
+
+@pytest.mark.parametrize("sigma, bound", [(0, 0.8), (-0.4, 0.8), (0.4, 0), (math.nan, 0.8)])
+def test_bad_arguments(sigma, bound):
+    with pytest.raises(ValueError):
+        table.table(sigma, bound)
+
+
+def test_generated_file_is_current(tmp_path):
+    from pathlib import Path
+    committed = Path(__file__).parents[1] / "rtl" / "rumle_table.svh"
+    sigma = table.SIGMA_COMPARATOR_LSB / table.ALPHA
+    assert committed.read_text() == table.verilog(table.table(sigma, table.BOUND_LSB), sigma, table.BOUND_LSB)

@@ -20,8 +20,9 @@ Xd2n delayed delay1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0
 Xd2p delayed delay1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ long channel sets the delay
 Xgna ground track VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, falls at once on track
 Xgnb ground delayed VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
-Xgpa nor2 delayed VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, a slow rise is wanted
-Xgpb ground track nor2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, a slow rise is wanted
+* The fast input is on the supply side so that its edge does not lift the middle node above VDDA.
+Xgpa nor2 track VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, a slow rise is wanted
+Xgpb ground delayed nor2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, a slow rise is wanted
 
 * BOOTSTRAP CAPACITOR
 Xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 305 fF, ten times the gate load, boost near 0.9 VDDA

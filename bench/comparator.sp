@@ -42,12 +42,12 @@ Xcmpn innp innn clkc pd outpn outnn vddn 0 rumle_comparator
 Xlatn outnn outpn qn qbn vddl 0 rumle_srlatch
 
 * OFFSET RAMP
-* The differential input rises 1 mV a period from -12 mV. The first decision for P places the
+* The differential input rises 2 mV a period from -16 mV. The first decision for P places the
 * trip point, taken half a step below that input.
 Vddo vddo 0 {vdd}
 Vpdo pdo 0 0
-Vofp srcop 0 pwl(0 {vcm-6m} {tstart} {vcm-6m} {tstart+24*period} {vcm+6m})
-Vofn srcon 0 pwl(0 {vcm+6m} {tstart} {vcm+6m} {tstart+24*period} {vcm-6m})
+Vofp srcop 0 pwl(0 {vcm-8m} {tstart} {vcm-8m} {tstart+16*period} {vcm+8m})
+Vofn srcon 0 pwl(0 {vcm+8m} {tstart} {vcm+8m} {tstart+16*period} {vcm-8m})
 Rofp srcop ofp 500
 Rofn srcon ofn 500
 Xcmpo ofp ofn clkc pdo outpo outno vddo 0 rumle_comparator
@@ -62,13 +62,17 @@ Cwnn outnn 0 3f
 Cwop_o outpo 0 3f
 Cwon_o outno 0 3f
 
-* Start each latch in the state opposite to its expected decision
+* SR latches start opposite to their expected decisions
 .ic v(qp)=0 v(qbp)={vdd} v(qn)={vdd} v(qbn)=0 v(qo)=0 v(qbo)={vdd}
 
 * NOISE COPY
-* The input pair and tail switch of the comparator, biased by the control block at samples of the
-* integration taken from the transient. The 1 kohm drain feeds are noiseless so that only the pair
-* is seen.
+* Devices are silent in transient, so the noise is an estimate from .noise. The transient gives the
+* integration window, from CLKC falling to the latch nodes leaving VDDA by 5%, and the bias of the
+* pair at the middle of eight equal slices of it. This copy of the pair and tail switch is set to
+* each bias in turn, and its output noise is referred to the input by its low-frequency gain. The
+* post script weights each spectrum by the response of an integrator over the window and adds the
+* slices as 1/sigma^2 = sum(2 dt / S). Latch-phase noise is left out, and flicker noise below
+* 100 kHz, slower than a conversion, is counted as offset. The 1 kohm drain feeds are noiseless.
 Vnin nin 0 dc {vcm} ac 1
 Vncm ncm 0 {vcm}
 Vneval neval 0 {vdd}
@@ -84,6 +88,7 @@ save v(vddp) v(ndp) v(ndn) v(clkc) v(outpp) v(outnp) v(qp) v(qn) v(xcmpp.tail) v
 tran 20p 960n
 
 * TRANSIENT FIGURES
+* A wrong decision leaves Q unmoved, so trise_q or tfall_q fails and the run with it.
 let vhigh = v(vddp)[0]
 let vhalf = 0.5*vhigh
 let vq_rise = 0.9*vhigh
@@ -93,7 +98,7 @@ let period = 156.25e-9
 let tstart = 20e-9
 let outsum = v(xcmpp.lp) + v(xcmpp.ln)
 let t_at_pos = tstart + 0.5*period
-let t_at_held = tstart + 1.5*period
+let t_at_held = tstart + period - 1e-9
 let t_charge_from = tstart + period
 let t_charge_to = tstart + 2*period
 let t_leak_from = tstart + 4*period
@@ -114,20 +119,14 @@ meas tran ileak_latch avg i(vddl) from=$&t_leak_from to=$&t_leak_to
 let t_int_ns = (tend - tfall)*1e9
 let t_resolve_pos_ns = (trise_q - tfall)*1e9
 let t_resolve_neg_ns = (tfall_q - tfall)*1e9
+let t_resolve_ns = 0.5*(t_resolve_pos_ns + t_resolve_neg_ns) + 0.5*abs(t_resolve_pos_ns - t_resolve_neg_ns)
 let energy_fj = -0.5*(charge_pos + charge_neg)*vhigh*1e15
 let leak_cmp_na = -ileak_cmp*1e9
 let leak_latch_na = -ileak_latch*1e9
-let q_pos_v = q_pos
-let q_neg_v = q_neg
-let q_pos_held_v = q_pos_held
-let q_neg_held_v = q_neg_held
-echo q_pos = $&q_pos_v
-echo q_neg = $&q_neg_v
-echo q_pos_held = $&q_pos_held_v
-echo q_neg_held = $&q_neg_held_v
 echo t_int_ns = $&t_int_ns
 echo t_resolve_pos_ns = $&t_resolve_pos_ns
 echo t_resolve_neg_ns = $&t_resolve_neg_ns
+echo t_resolve_ns = $&t_resolve_ns
 echo energy_fj = $&energy_fj
 echo leak_cmp_na = $&leak_cmp_na
 echo leak_latch_na = $&leak_latch_na
@@ -145,9 +144,9 @@ while k < slices
   meas tran vt_k find v(xcmpp.tail) at=$&tk
   meas tran vp_k find v(xcmpp.dp) at=$&tk
   meas tran vn_k find v(xcmpp.dn) at=$&tk
+  meas tran ve_k find v(xcmpp.eval) at=$&tk
   let vtail[k] = vt_k
   let vdp[k] = vp_k
-  meas tran ve_k find v(xcmpp.eval) at=$&tk
   let vdn[k] = vn_k
   let veval[k] = ve_k
   let k = k + 1
@@ -164,12 +163,13 @@ while k < slices
   let vt_k = vtail[k]
   let vp_k = vdp[k]
   let vn_k = vdn[k]
+  let ve_k = veval[k]
   alter vntail dc = $&vt_k
   alter vndp dc = $&vp_k
   alter vndn dc = $&vn_k
-  let ve_k = veval[k]
   alter vneval dc = $&ve_k
   noise v(ndp,ndn) vnin dec 20 100k 100g
+  * the spectrum is the plot before the totals
   setplot previous
   wrdata comparator_noise.txt inoise_spectrum onoise_spectrum
   setplot tran1
@@ -177,11 +177,13 @@ while k < slices
 end
 
 * OFFSET
-* a second, coarser run, because the ramp needs 25 periods
-tran 0.2n 4u
-meas tran tflip when v(qo)=$&vhalf rise=1
-let flips = floor((tflip - tstart)/period)
-let offset_mv = 1e3*(-12e-3 + 1e-3*flips - 0.5e-3)
+* A second run with a coarser step covers the ramp. Steps above 0.1 ns shift the trip point by
+* more than 1 mV.
+tran 0.1n 2.7u
+let vtrip = tran1.vhalf
+meas tran tflip when v(qo)=$&vtrip rise=1
+let flips = floor((tflip - tran1.tstart)/tran1.period)
+let offset_mv = 1e3*(-16e-3 + 2e-3*flips - 1e-3)
 echo offset_mv = $&offset_mv
 quit
 .endc

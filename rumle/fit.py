@@ -1,5 +1,3 @@
-"""Least-squares sine and line fits shared by the converter's measurements."""
-
 from dataclasses import dataclass
 
 import numpy as np
@@ -51,7 +49,7 @@ def _solve(design, y):
 
 
 def fit_sine(times, values, frequency):
-    """Three-parameter fit at a known frequency (IEEE 1057 style)."""
+    """Three-parameter least-squares fit at a known frequency."""
     times, values = _pair(times, values, 4)
     frequency = float(frequency)
     if not np.isfinite(frequency) or frequency <= 0:

@@ -1,5 +1,3 @@
-"""Post script of the sampler bench: held-sample sine fit and switch on-resistance."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,11 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rumle import comparator, noise
 
-CASES = "tests/cases"
+CASES = Path(__file__).parent / "cases"
 
 
 def white(density, t_int, points_per_decade=200):

@@ -1,9 +1,9 @@
 * INPUT PAIR AND TAIL SWITCH
 * A subcircuit of its own so that the testbench can bias an identical copy for .noise.
 .subckt rumle_comparator_pair INP INN DP DN TAIL EVAL VSSA
-* 1 um2 gate for offset, short enough to set the noise on the drain parasitics alone
-Xinp DP INP SRC VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinn DN INN SRC VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um2 gates for offset. The drain junctions and overlap set the noise, so W is kept small.
+Xinp DP INP SRC VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=0.55 ad=0.52 as=0.52 pd=4.18 ps=4.18
+Xinn DN INN SRC VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=0.55 ad=0.52 as=0.52 pd=4.18 ps=4.18
 Xtail SRC EVAL TAIL VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop into the tail capacitor
 .ends rumle_comparator_pair
 
@@ -20,15 +20,15 @@ Xg6 RST EVAL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * INPUT PAIR AND CAPACITOR TAIL
 * The pair draws its charge into Ctail, which is emptied in reset. As the tail rises the pair runs
-* into weak inversion and stops, so a decision never draws more than Ctail (Vcm - Vth).
+* into weak inversion and stops, so the charge of a decision is bounded by Ctail (Vcm - Vth).
 Xpair INP INN DP DN TAIL EVAL VSSA rumle_comparator_pair
-Xctail TAIL VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, smallest that lets the latch finish at every corner
+Xctail TAIL VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, a 5.5 um side stalled the latch at fast_hot
 Xdis TAIL RST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties 100 fF well within a reset
 
 * LATCH
-Xlnp LN LP DP VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ narrow, its source junction loads DP
+Xlnp LN LP DP VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ narrow for DP, long for offset
 Xlnn LP LN DN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.6 ps=1.6
-Xlpp LN LP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the losing side
+Xlpp LN LP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for offset, restores the losing side
 Xlpn LP LN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET

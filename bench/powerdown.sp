@@ -41,13 +41,13 @@ Xctrl CLK RSTN 0 0 0 0 0 0 0 0 0
 + VDDD_SW 0 rumle_ctrl_gates
 
 * CURRENT
-* averaged over ten clock cycles once the controller rail has discharged
-.meas tran ivdda avg i(Vdda) from=4u to={4u+10*tclk}
-.meas tran ivddd avg i(Vddd) from=4u to={4u+10*tclk}
-.meas tran ivref avg i(Vref) from=4u to={4u+10*tclk}
-.meas tran rail_v avg v(VDDD_SW) from=4u to={4u+10*tclk}
+* averaged over ten clock cycles after the first microsecond
+.meas tran ivdda avg i(Vdda) from=1u to={1u+10*tclk}
+.meas tran ivddd avg i(Vddd) from=1u to={1u+10*tclk}
+.meas tran ivref avg i(Vref) from=1u to={1u+10*tclk}
+.meas tran rail_v avg v(VDDD_SW) from=1u to={1u+10*tclk}
 .meas tran i_ua param='-(ivdda+ivddd+ivref)*1e6'
 
 .save vdda#branch vddd#branch vref#branch v(vddd_sw)
-.tran 5n 5.6u
+.tran 5n 2.6u
 .end

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from rumle.fit import fit_sine
+from rumle.waves import read_table
 
 LSB = 2.4 / 1024
 CLOCK = 156.25e-9
@@ -21,39 +22,6 @@ PROBE_RESISTOR = 500.0
 
 HELD_FILE = "sampler_held.txt"
 PROBE_FILE = "sampler_ron.txt"
-
-
-def read_columns(path, names):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    expected = ["time", *names]
-    if header != expected:
-        raise ValueError(f"{path}: header {header}, expected {expected}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds no waveform")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a NaN or an infinity")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(expected)}
 
 
 def values_at(columns, name, times):
@@ -91,7 +59,7 @@ def main():
     folder = Path(folder)
 
     # HELD SAMPLES
-    times, held = held_samples(read_columns(folder / HELD_FILE, ["v(topp)", "v(topn)"]))
+    times, held = held_samples(read_table(folder / HELD_FILE, ["v(topp)", "v(topn)"]))
     fit = fit_sine(times, held, FREQUENCY)
     print(f"fit_err_lsb = {fit.rms_error / LSB:.5f}")
     print(f"fit_max_lsb = {np.max(np.abs(fit.residuals)) / LSB:.5f}")
@@ -99,7 +67,7 @@ def main():
     print(f"offset_lsb = {fit.offset / LSB:.4f}")
 
     # SWITCH RESISTANCE
-    probe = read_columns(folder / PROBE_FILE, ["v(ronin)", "v(ronout)", "v(above)"])
+    probe = read_table(folder / PROBE_FILE, ["v(ronin)", "v(ronout)", "v(above)"])
     _, resistance = probe_resistance(probe)
     print(f"ron_max_ohm = {resistance.max():.2f}")
     print(f"ron_min_ohm = {resistance.min():.2f}")

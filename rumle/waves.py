@@ -8,13 +8,18 @@ import numpy as np
 WORD_BITS = 14
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+def read_table(path, expected=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name.
+
+    With `expected`, the header must be time and exactly those names, in that order.
+    """
     path = Path(path)
     lines = path.read_text().splitlines()
     if len(lines) < 3:
         raise ValueError(f"{path} holds no data")
     names = [name.lower() for name in lines[0].split()]
+    if expected is not None and names != ["time", *expected]:
+        raise ValueError(f"{path}: header {names}, expected {['time', *expected]}")
     rows = [line.split() for line in lines[1:] if line.strip()]
     if any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path} has rows of another width than its {len(names)} names")
@@ -25,8 +30,8 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path} holds a value that is not finite")
     columns = dict(zip(names, data.T))
-    if np.any(np.diff(columns[names[0]]) <= 0):
-        raise ValueError(f"{path}: time does not rise")
+    if np.any(np.diff(columns[names[0]]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
     return columns
 
 

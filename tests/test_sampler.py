@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumle import sampler
+from rumle import sampler, waves
 
 CASES = Path(__file__).parent / "cases"
 HELD = ["v(topp)", "v(topn)"]
@@ -84,7 +84,7 @@ def test_probe_rejects_open_switch():
                                   "sampler_swapped_held.txt", "sampler_missing_held.txt"])
 def test_bad_held_files_raise(case):
     with pytest.raises((ValueError, FileNotFoundError)):
-        sampler.held_samples(sampler.read_columns(CASES / case, HELD))
+        sampler.held_samples(waves.read_table(CASES / case, HELD))
 
 
 def test_missing_folder_fails(monkeypatch):

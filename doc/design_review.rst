@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was worked through as a concrete
+case, and the plan was fixed before the blocks were designed. Cases C1 and C2 came
+from a second reading of the plan and were also worked through by hand. The last
+column says which test or run covers each finding today, or which part of the
+design will cover it once that part exists. A "signoff" run is ``signoff run
+signoff/rumle.toml`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - critical
+     - The ten decisions carry the same comparator noise as the repeats, and a
+       binary search has no redundancy. About a third of conversions then end
+       with the residue beyond 0.5 LSB. A table bounded to 0.5 LSB gives 0.34 LSB
+       rms of estimate error at 0.6 LSB noise (58.6 dB).
+     - The table is bounded to R = 0.8 LSB. Comparator noise is held to 0.52 LSB
+       or less at fast_hot.
+     - Covered now: ``tests/test_behaviour.py`` runs a behavioural SAR with noise
+       on all 26 comparisons (0.21 LSB rms at 0.52 LSB noise, and the 0.8 LSB
+       bound beats 0.5 LSB at 0.6 LSB noise). ``tests/test_table.py`` checks that
+       the table is antisymmetric and ends at the bound: entry 0 is +16R and
+       entry 16 is -16R, with the sign that R2 fixed. The model SNDR sweep over
+       noise comes with the model, which is not built yet.
+   * - R2
+     - major
+     - The reference subtracts the estimate of DAC minus input, while the count of
+       input-higher decisions measures input minus DAC. With the sign crossed, a
+       0.3 LSB residue reads 0.6 LSB wrong.
+     - The residue is DAC minus input, T(n) falls as n rises, and
+       DOUT = 16 D + 8 - T(n) + errors. The test-mode pair difference is the
+       N-side test minus the P-side test.
+     - Covered now: ``tests/test_ctrl.py`` runs the controller RTL in Icarus and
+       checks that 12 ones after code 300 give 16 D + 8 + 4, above 8 ones, and
+       that noise-free conversions of a behavioural DAC track the input within
+       0.85 LSB. The test-mode sign comes with the solver, which is not built yet.
+   * - R3
+     - major
+     - A plain StrongARM's noise spreads about 2.2 times from slow_cold to
+       fast_hot and leaves the 0.3 to 0.6 LSB window at both ends.
+     - Explicit kit capacitors at the integrating nodes and a capacitor tail.
+     - Covered now: comparator_noise at the three corners in signoff. The
+       crossings (ss at 125 C, ff at -40 C and 1.7 V) are ``make crossings``,
+       outside CI, recorded in the datasheet notes.
+   * - R4
+     - major
+     - In power-down the controller stays powered and leaks about 2.6 uA at
+       ff and 125 C.
+     - The power cell has a high-threshold header on the controller rail, output
+       clamps, PD gates at every analog block, and a delayed reset at release.
+     - Covered now: powerdown_current at fast_hot with CLK running and the
+       controller as a synthesised netlist of sky130_fd_sc_hd cells, and the wake
+       row for the first conversion after release. The routed netlist replaces
+       the synthesised one once the flow is built.
+   * - R5
+     - major
+     - The DAC driver's PMOS has only VREF of gate drive. At slow_cold with 45%
+       duty the C8 step could leave 1.4 LSB on the top plate.
+     - A 65 ns settling budget, a C8 driver of 2.5 kohm or less, an idle cycle
+       after the test swap, and DC inputs at plus and minus 255.7 LSB.
+     - Covered now: the settling bench (C8 both ways at slow_cold with 45% duty,
+       own figure) and dc_linearity at the 255.7 LSB inputs. The test swap comes
+       with test mode, which is not built yet.
+   * - R6
+     - major
+     - The table's bias for a fixed residue and the errors of the search halves
+       repeat in every measurement of a capacitor, so averaging does not remove
+       them.
+     - The tester steps a shared input dither over 4 LSB between pairs.
+     - Not built yet: model_calibration at slow_cold and a recorded run at
+       0.30 LSB noise come with the model.
+   * - R7
+     - major
+     - Noise-free transistor runs put every count at 0 or 16, so a quantised
+       agreement figure reads only 0, 1 or 2 LSB.
+     - The agree bench compares code plus residue, and the DC inputs leave the
+       final residue 0.2 LSB from a decision level.
+     - Not built yet: the agree bench and its measurement tests. The convert
+       bench already uses the six inputs that leave 0.2 LSB.
+   * - R8
+     - minor
+     - DOUT = 16 D - T leaves out the dummy's half LSB, so a valid input at code
+       0 clips and an input above full scale reads 16376 with OVR low.
+     - DOUT = 16 D + 8 - T(n) + errors, and OVR also when D is 0 or 1023 with
+       every repeat agreeing.
+     - Covered now: ``tests/test_ctrl.py`` with D = 0 and 1023, counts 0, 3 and
+       16, and error words of -128, 0 and +127.
+   * - R9
+     - minor
+     - Full scale is 2 VREF alpha, short of the specification's 2.4 Vpp.
+     - No fix is possible with top-plate sampling and a 1.2 V reference. The
+       datasheet gives the measured gain.
+     - Covered now in part: the convert bench prints the gain at every corner.
+       The points at 0.95 of half scale and beyond full scale are not run yet.
+   * - R10
+     - minor
+     - A steady test input of 21 LSB saturates the 15.5 LSB test search, so
+       every error word reads 0 with no flag.
+     - The tester holds the inputs near VCM, the solver rejects saturated
+       searches, and the model draws a comparator offset.
+     - Not built yet: the solver and model cases come with test mode.
+   * - C1
+     - major
+     - The plan puts the extracted core in one row of its own configuration
+       only. With 15% more capacitance at the integrating nodes from wiring,
+       a 0.31 LSB comparator at slow_cold falls to 0.29 LSB, and unequal output
+       wiring adds offset, while every row still passes on the schematic core.
+     - Once the core is drawn, its extracted netlist is used in the comparator,
+       convert and sine benches and in the block runs that feed the model. Those
+       rows stay pending on the layout until then.
+     - Not built yet: the layout part on the pending list carries this rule.
+   * - C2
+     - major
+     - Code plus residue equals the sampled input whatever the comparator
+       decided, by charge conservation. A wrong eighth decision leaves the code
+       2 LSB low and the residue 2 LSB high, so an agreement figure on code plus
+       residue reads 0 while DOUT differs from the model by 2 LSB. A systematic
+       offset hides in the same way.
+     - The agreement figure adds the amount by which the transistor residue lies
+       beyond plus or minus 0.5 LSB, so a wrong code counts as disagreement.
+     - Not built yet: the agreement part on the pending list carries this rule.

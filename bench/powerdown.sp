@@ -46,7 +46,9 @@ Xctrl CLK RSTN 0 0 0 0 0 0 0 0 0
 .meas tran ivddd avg i(Vddd) from=1u to={1u+10*tclk}
 .meas tran ivref avg i(Vref) from=1u to={1u+10*tclk}
 .meas tran rail_v avg v(VDDD_SW) from=1u to={1u+10*tclk}
-.meas tran i_ua param='-(ivdda+ivddd+ivref)*1e6'
+* Each pin counts by its magnitude: the clock input leaks into the unpowered controller and back out
+* through VDDD, which would otherwise cancel part of the other pins' current.
+.meas tran i_ua param='(abs(ivdda)+abs(ivddd)+abs(ivref))*1e6'
 
 .save vdda#branch vddd#branch vref#branch v(vddd_sw)
 .tran 5n 2.6u

@@ -11,7 +11,9 @@ Actrl [clk_d rstn_d lo_d lo_d lo_d lo_d q_d qb_d lo_d lo_d lo_d lo_d
 + bn3_d bn2_d bn1_d bn0_d sample_d clkc_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
 + dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d drdy_d ovr_d tph_d] ctrl_cosim
 
-.model to_logic adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=0.05n fall_delay=0.05n
+* One threshold, so that no input passes through the unknown state: Verilog counts 0 to x and x to 1
+* as two rising edges, which once slipped the sequence by a cycle.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.05n fall_delay=0.05n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=0.2n t_fall=0.2n
 Ain [CLK RSTN Q QB 0] [clk_d rstn_d q_d qb_d lo_d] to_logic
 Aout [ap9_d ap8_d ap7_d ap6_d ap5_d ap4_d ap3_d ap2_d ap1_d ap0_d bp9_d bp8_d

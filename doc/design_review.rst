@@ -51,7 +51,9 @@ signoff/rumle.toml`` in CI.
      - Explicit kit capacitors at the integrating nodes and a capacitor tail.
      - Covered now: comparator_noise at the three corners in signoff. The
        crossings (ss at 125 C, ff at -40 C and 1.7 V) are ``make crossings``,
-       outside CI, recorded in the datasheet notes.
+       outside CI, recorded in the datasheet notes. Still open: the first cut
+       has the capacitor tail but no integrating-node capacitors, and spreads
+       1.78 times (0.55 LSB at fast_hot, above the 0.52 LSB budget).
    * - R4
      - major
      - In power-down the controller stays powered and leaks about 2.6 uA at

@@ -2,6 +2,15 @@
 
 Each design failure met while building RUMLE, with its cause and fix. Figures are from schematic runs unless a note says otherwise.
 
+## Comparator and SR latch
+
+- **Latch stalled near 1.67 V with a 35 fF tail capacitor.** The tail charge ran out before the integrating nodes had fallen far enough to turn on the latch NMOS. The tail capacitor is now a 7 x 7 um MIM (about 100 fF), so the latch completes and its low nodes settle at the tail voltage.
+- **A 0.1 LSB input was decided the wrong way.** The SR latch's input capacitance follows its stored state, which loaded the latch nodes unequally and gave an offset that favoured the last decision. Two inverters now buffer each comparator output, which also restores the full swing.
+- **The noise estimate read low.** Slices of the integration window taken during the clock edge looked quiet, and capacitive feedthrough raised the gain at high frequency. The biased copy now takes its clock level from the transient, and the gain is read at low frequency.
+- **SR latch leaked 58 nA at fast_hot.** High-threshold PMOS and 0.3 um NMOS bring it to 0.5 nA.
+- **Noise spread of 1.78 instead of about 1.4 (open).** The comparator reads 0.31 LSB at slow_cold, 0.40 at tt and 0.55 at fast_hot. The locked row (0.3 to 0.6 LSB) holds, but fast_hot is above the 0.52 LSB that the estimator budget assumes. The integration lasts only 0.3 to 0.7 ns and ends when the latch fires, not when the tail capacitor fills, so the charge limit of the capacitor tail never acts. Explicit capacitors at the integrating nodes (1 x 1 um MIM) made the spread 2.04 and the noise too low, so the first cut has none, which departs from the plan. A double-tail comparator, whose preamplifier stops when its tail fills and hands over to a separate latch, is the likely fix.
+- **Offset sigma of about 5.9 mV over 8 mismatch samples at tt (open).** The test-mode search needs 3.9 mV or less. One sample read +15 mV. The 1 um2 input pair is the likely cause, and a pair of 2.3 times the area conflicts with the noise window at present.
+
 ## Bootstrapped switch
 
 - **Power-down leakage of 348 nA per switch at ff and 125 C.** The 0.15 um PMOS devices leak about 190 nA/um there. Every PMOS in the switch is now 0.3 um long or more, which leaves 0.8 nA per switch (hand deck, ff 1.9 V 125 C).
@@ -23,3 +32,4 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **ngspice hung at the first step.** The d_cosim bridge to Icarus (ivlng, ngspice 45) maps a port wider than 32 bits wrongly: a 64-bit output word drove only two nodes, and a 59-bit one hung the run. The co-simulation wrapper splits the controller's pins into ports of 32 bits or fewer.
 - **Controller outputs stayed unknown.** d_cosim sets an input that starts at 0 without an event, so the asynchronous reset never saw a falling edge. The wrapper drives a falling reset edge in the first picoseconds, as a rail that powers up with RSTN low would.
 - **Power figure failed in the sine bench.** `linearize` runs every netlist `.meas` again on its own plot, and a `param` measure then fails. The power is measured in the control block before `linearize`, and the power-down bench uses a plain `.tran` with no control block.
+- **The sequence slipped one cycle in the sine run at fast_hot (max error 2.09 LSB).** The clock's input bridge had two thresholds, and a time point inside the 0.2 ns edge made the controller's clock go 0 to x to 1, which Verilog counts as two rising edges. Every input bridge now has a single threshold at half the supply.

@@ -3,7 +3,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/rumle_ctrl.sv rtl/rumle_table.svh
 
-.PHONY: all build table test signoff check demo crossings clean
+.PHONY: all build table test signoff check demo crossings plots clean
 
 all: build
 
@@ -46,6 +46,10 @@ demo: build
 crossings: build
 	signoff sim signoff/rumle.toml comparator sampler --corner slow_cold --at temp=125
 	signoff sim signoff/rumle.toml comparator sampler --corner fast_hot --at temp=-40 --at vdd=1.7
+
+# Datasheet plots from the last signoff run; needs matplotlib, which CI does not install.
+plots:
+	$(PYTHON) -m rumle.plots build/signoff/rumle/spec --out doc
 
 clean:
 	rm -rf build

@@ -42,10 +42,16 @@ def convert(verilog, ports_of, name):
             net = parent[net]
         return net
 
+    port_nodes = {_node(bit) for port in order for bit in _bits(port, widths[port])}
     for left, right in re.findall(r"\bassign\s+(\S+)\s*=\s*([^;]+);", body):
         if re.fullmatch(r"\d+'[bhd]\w+", right.strip()):
             raise ValueError(f"constant assignment to {left}: map constants to tie cells first")
-        parent[find(_node(left))] = find(_node(right.strip()))
+        left, right = find(_node(left)), find(_node(right.strip()))
+        # a port keeps its own name
+        if left in port_nodes:
+            parent[right] = left
+        else:
+            parent[left] = right
 
     lines, count = [], 0
     for cell, instance, pins in re.findall(r"\b(sky130_\w+)\s+(\S+)\s*\((.*?)\);", body, re.S):

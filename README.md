@@ -18,9 +18,25 @@ RUMLE is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 with the 1
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads, the controller RTL co-simulated in Icarus), in the run named in the last column. Nothing is drawn or extracted yet, and the model is not built yet.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | from | run |
+|---|---|---|---|---|---|---|
+| sampling error of the held sine (LSB rms) | 0.15 | 0.0043 | 0.0030 | 0.0014 | schematic | sampler bench |
+| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0048 | | | schematic | sampler bench |
+| DC inputs from the best-fit line (LSB) | 3 | 0.46 | 0.85 | 0.81 | schematic | convert bench |
+| first conversion after release (LSB) | 3 | 0.06 | 0.56 | 0.13 | schematic | convert bench |
+| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 0.96 | | | schematic | convert bench |
+| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.81 | 1.05 | 0.89 | schematic | sine bench |
+| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.40 | 0.31 | 0.55 | schematic | comparator bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.002 | 0.002 | 0.16 | schematic | powerdown bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 3.33 | | | schematic | sine bench |
+| DAC settling error at the comparator edge, 45% duty (LSB, own row) | 0.1 | | 4.3e-5 | | schematic | settling bench |
+| test-mode calibration, model SNDR, model agreement, logic bench, flow | | | | | | not built yet |
 
-The full list of rows, with what is still open, is in `signoff/pending`.
+Each run is `signoff run signoff/rumle.toml` (the CI run), whose benches are also run one at a time with `signoff sim signoff/rumle.toml BENCH --corner CORNER`. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C).
+
+The full list of rows, with what is still open, is in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the figures behind each row, and `doc/sine.png` shows the sine conversions at the three corners.
+
+![sine](doc/sine.png)
 
 ## Use
 
@@ -29,7 +45,9 @@ make demo     # converts the sine at the typical corner and prints the codes and
 make check    # what CI runs: builds from source, runs pytest and signoff on every configuration
 ```
 
-`make crossings` runs the comparator and sampler benches at the crossings of the specification's ranges, outside CI.
+`make crossings` runs the comparator and sampler benches at the crossings of the specification's ranges, outside CI. `make plots` redraws `doc/sine.png` from the last signoff run and needs matplotlib, which CI does not install.
+
+A whole `make check` took about 16 minutes on 8 cores, most of it the three sine runs of about 9 minutes each. On 2 cores it will take about three times as long.
 
 ## Tools
 

@@ -36,7 +36,24 @@ At PD release the controller rail comes up first, RSTN rises after 342 to 804 ns
 
 ## Performance
 
-DATASHEET_TABLE
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| gain, output LSB over input LSB (1/alpha) | 1.0127 | 1.0116 | 1.0180 | convert bench |
+| offset (LSB) | -0.20 | -0.20 | -0.20 | convert bench |
+| DC inputs from the best-fit line (LSB) | 0.46 | 0.85 | 0.81 | convert bench |
+| first conversion after release, from that line (LSB) | 0.06 | 0.56 | 0.13 | convert bench |
+| sine, largest error from the best-fit sine (LSB) | 0.81 | 1.05 | 0.89 | sine bench |
+| sine, rms error from the best-fit sine (LSB) | 0.58 | 0.60 | 0.60 | sine bench |
+| sampling error of the held sine (LSB rms) | 0.0043 | 0.0030 | 0.0014 | sampler bench |
+| switch on-resistance over 0.3 to 1.5 V (ohm) | 101 to 110 | 93 to 103 | 113 to 123 | sampler bench |
+| comparator noise (LSB rms, estimate from .noise) | 0.40 | 0.31 | 0.55 | comparator bench |
+| comparator decision on 0.1 LSB (ns) | 4.9 | 12.2 | 2.9 | comparator bench |
+| comparator energy per decision (fJ) | 167 | 96 | 402 | comparator bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 3.33 | | | sine bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.16 | powerdown bench |
+| top-plate attenuation alpha | | 0.987 | | settling bench |
+
+All of them are from `signoff run signoff/rumle.toml`, the CI run, on the schematic.
 
 ## Notes
 

@@ -30,6 +30,8 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "== open items (signoff/pending)"
+	@grep -v '^[[:space:]]*$$' signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

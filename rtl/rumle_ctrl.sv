@@ -41,18 +41,14 @@ module rumle_ctrl (
     // SEQUENCE
     logic [4:0] cycle;
     logic       converting;            // decisions and repeats, cycles 6 to 31
-    logic       done_once;
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             cycle      <= '0;
             converting <= 1'b0;
-            done_once  <= 1'b0;
         end else begin
             cycle      <= cycle + 5'd1;
             converting <= (cycle >= FIRST - 1) && (cycle != CYCLES - 1);
-            if (cycle == CYCLES - 1)
-                done_once <= 1'b1;
         end
 
     assign sample = !converting;

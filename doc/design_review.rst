@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below was worked through as a concrete
 case, and the plan was fixed before the blocks were designed. Cases C1 and C2 came
-from a second reading of the plan and were also worked through by hand. The last
+from a second reading of the plan, and nothing was simulated for them. The last
 column says which test or run covers each finding today, or which part of the
 design will cover it once that part exists. A "signoff" run is ``signoff run
 signoff/rumle.toml`` in CI.

@@ -13,7 +13,7 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
 ## Bootstrapped switch
 
-- **Power-down leakage of 348 nA per switch at ff and 125 C.** The 0.15 um PMOS devices leak about 190 nA/um there. Every PMOS in the switch is now 0.3 um long or more, which leaves 0.8 nA per switch (hand deck, ff 1.9 V 125 C).
+- **Power-down leakage of 348 nA per switch at ff and 125 C.** The 0.15 um PMOS devices leak about 190 nA/um there. Every PMOS in the switch is now 0.3 um long or more, which leaves 0.8 nA per switch (a separate deck of the switch, outside the repository, ff 1.9 V 125 C).
 - **Ron rose at ff and 125 C (ratio 1.21 over the input range).** The bootstrap capacitor discharged through the same short PMOS devices during tracking. The longer devices cured it (ratio 1.10).
 - **2.15 V drain-source on the gate-discharge cascode at the opening.** The lower device pulled the cascode node down faster than the gate followed. We widened the cascode and narrowed the lower device, which gives 2.02 V for about 0.1 ns at ss and 1.91 V at ff.
 - **Ron readings scattered between 80 and 145 ohm in the sampler bench.** A 20 mV probe step sat at the default tolerance, and trapezoidal integration rang on alternate steps. The probe step is now 100 mV, with `reltol=1e-4` and gear integration.

@@ -1,0 +1,2 @@
+LSB = 2.4 / 1024             # volts, differential
+SINE_FREQUENCY = 93.75e3     # Hz, the test sine of the sampling and function rows

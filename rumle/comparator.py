@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from rumle import noise
+from rumle import LSB, noise
 
 SLICES = 8
 
@@ -17,7 +17,7 @@ def figures_from(window_path, noise_path, slices=SLICES):
     sigma = noise.comparator_noise(spectra, t_int)
     return {
         "noise_uv": sigma * 1e6,
-        "noise_lsb": sigma / noise.LSB,
+        "noise_lsb": sigma / LSB,
     }
 
 

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, waves
+from . import LSB, fit, waves
 
-LSB = 2.34375e-3
 CONVERSIONS = 6
 
 
@@ -18,11 +17,7 @@ def measure(columns):
         raise ValueError(f"{len(words.words)} conversions finished, not {CONVERSIONS}")
     time = columns["time"]
     sample = columns["v(sample)"]
-    openings = waves.crossings(time, sample, np.max(sample) / 2, rising=False)
-    # each word is ready 26 cycles after its switch opened
-    openings = np.array([openings[openings < edge][-1] for edge in words.times])
-    if np.any(words.times - openings > 5e-6):
-        raise ValueError("a conversion has no switch opening in the 5 us before its result")
+    openings = waves.openings_before(words.times, waves.crossings(time, sample, np.max(sample) / 2, rising=False))
     inputs = (np.interp(openings, time, columns["v(srcp)"]) - np.interp(openings, time, columns["v(srcn)"])) / LSB
     return inputs, words.words / 16.0 - 512.0
 

@@ -5,8 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-LSB = 2.4 / 1024
-
 
 def window_density(freq, density, t_int):
     """White density in V^2/Hz that gives the same variance as `density` behind a boxcar integrator of t_int.

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rumle import fit, sine
+from rumle import SINE_FREQUENCY, fit, sine
 
 CONVERSION = re.compile(r"\* conversion +\d+ sampled at +(\S+) us: DOUT +(\d+), +(\S+) LSB")
 
@@ -27,12 +27,12 @@ def sine_plot(run, corners, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, height_ratios=[2, 1])
     for corner in corners:
         times, outputs = conversions(run / "sine" / corner / "post.log")
-        result = fit.fit_sine(times, outputs, sine.FREQUENCY)
+        result = fit.fit_sine(times, outputs, SINE_FREQUENCY)
         top.plot(times * 1e6, outputs, "o", markersize=3, label=corner)
         bottom.plot(times * 1e6, result.residuals, "o-", markersize=3, linewidth=0.8, label=corner)
     dense = np.linspace(times[0], times[-1], 800)
-    fitted = fit.fit_sine(times, outputs, sine.FREQUENCY)
-    top.plot(dense * 1e6, fitted.offset + fitted.amplitude * np.sin(2 * np.pi * sine.FREQUENCY * dense + fitted.phase), linewidth=0.6, color="gray")
+    fitted = fit.fit_sine(times, outputs, SINE_FREQUENCY)
+    top.plot(dense * 1e6, fitted.offset + fitted.amplitude * np.sin(2 * np.pi * SINE_FREQUENCY * dense + fitted.phase), linewidth=0.6, color="gray")
     top.set_ylabel("DOUT / 16 - 512 (LSB)")
     bottom.set_ylabel("error (LSB)")
     bottom.set_xlabel("sampling instant (us)")

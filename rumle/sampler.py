@@ -4,16 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
+from rumle import LSB, SINE_FREQUENCY
 from rumle.fit import fit_sine
 from rumle.waves import read_table
 
-LSB = 2.4 / 1024
 CLOCK = 156.25e-9
 PERIOD = 32 * CLOCK
 OPENING = 6 * CLOCK
 READ_DELAY = CLOCK  # read one cycle after the switch opens
 SAMPLES = 32
-FREQUENCY = 93.75e3
 AMPLITUDE = 1.0  # differential peak, volts
 
 PROBE_LEVELS = np.round(np.arange(0.3, 1.55, 0.1), 2)
@@ -60,7 +59,7 @@ def main():
 
     # HELD SAMPLES
     times, held = held_samples(read_table(folder / HELD_FILE, ["v(topp)", "v(topn)"]))
-    fit = fit_sine(times, held, FREQUENCY)
+    fit = fit_sine(times, held, SINE_FREQUENCY)
     print(f"fit_err_lsb = {fit.rms_error / LSB:.5f}")
     print(f"fit_max_lsb = {np.max(np.abs(fit.residuals)) / LSB:.5f}")
     print(f"gain = {fit.amplitude / AMPLITUDE:.6f}")

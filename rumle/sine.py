@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, waves
+from . import SINE_FREQUENCY, fit, waves
 
-FREQUENCY = 93.75e3
 CONVERSIONS = 32
 
 
@@ -16,17 +15,11 @@ def measure(columns, openings):
     words = waves.output_words(columns)
     if len(words.words) < CONVERSIONS:
         raise ValueError(f"only {len(words.words)} conversions finished, not {CONVERSIONS}")
-    times = []
-    for edge in words.times[:CONVERSIONS]:
-        before = openings[(openings < edge) & (openings > edge - 5e-6)]
-        if len(before) != 1:
-            raise ValueError(f"the result at {edge:.4g} s has {len(before)} switch openings in the 5 us before it")
-        times.append(before[0])
-    return np.array(times), words.words[:CONVERSIONS] / 16.0 - 512.0
+    return waves.openings_before(words.times[:CONVERSIONS], openings), words.words[:CONVERSIONS] / 16.0 - 512.0
 
 
 def figures(times, outputs):
-    sine = fit.fit_sine(times, outputs, FREQUENCY)
+    sine = fit.fit_sine(times, outputs, SINE_FREQUENCY)
     return {"max_err_lsb": float(np.max(np.abs(sine.residuals))), "rms_err_lsb": sine.rms_error, "amplitude_lsb": sine.amplitude}
 
 

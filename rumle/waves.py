@@ -43,6 +43,17 @@ def crossings(times, values, level, rising):
     return times[edges] + fraction * (times[edges + 1] - times[edges])
 
 
+def openings_before(results, openings, period=5e-6):
+    """The switch opening of each result: the only falling SAMPLE edge in the conversion period before it."""
+    found = []
+    for edge in results:
+        before = openings[(openings < edge) & (openings > edge - period)]
+        if len(before) != 1:
+            raise ValueError(f"the result at {edge:.4g} s has {len(before)} switch openings in the {period * 1e6:g} us before it")
+        found.append(before[0])
+    return np.array(found)
+
+
 @dataclass
 class Words:
     times: np.ndarray       # DRDY rising edges

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
+from rumle import SINE_FREQUENCY as FREQUENCY
 from rumle.fit import fit_line, fit_sine
 
-FREQUENCY = 93.75e3
 TIMES = np.arange(32) * 5e-6
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumle import sampler, waves
+from rumle import LSB, SINE_FREQUENCY, sampler, waves
 
 CASES = Path(__file__).parent / "cases"
 HELD = ["v(topp)", "v(topn)"]
@@ -21,7 +21,7 @@ def held_waveform(error):
     time = np.arange(0, 160e-6, 10e-9)
     index = np.minimum((time - sampler.OPENING) // sampler.PERIOD, 31).astype(int)
     hold = np.maximum(index, 0) * sampler.PERIOD + sampler.OPENING
-    differential = 0.98 * np.sin(2 * np.pi * sampler.FREQUENCY * hold + 0.4) + 0.01
+    differential = 0.98 * np.sin(2 * np.pi * SINE_FREQUENCY * hold + 0.4) + 0.01
     differential = differential + error[np.maximum(index, 0)]
     return time, 0.9 + differential / 2, 0.9 - differential / 2
 
@@ -35,7 +35,7 @@ def probe_waveform(resistance):
 
 
 def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
-    error = 0.5 * sampler.LSB * (-1.0) ** np.arange(32)  # orthogonal to the fit, rms 0.5 LSB
+    error = 0.5 * LSB * (-1.0) ** np.arange(32)  # orthogonal to the fit, rms 0.5 LSB
     write(tmp_path / sampler.HELD_FILE, HELD, *held_waveform(error))
     write(tmp_path / sampler.PROBE_FILE, PROBE, *probe_waveform(150.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -44,7 +44,7 @@ def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["fit_err_lsb"]) == pytest.approx(0.5, rel=1e-3)
     assert float(figures["gain"]) == pytest.approx(0.98, rel=1e-5)
-    assert float(figures["offset_lsb"]) == pytest.approx(0.01 / sampler.LSB, rel=1e-4)
+    assert float(figures["offset_lsb"]) == pytest.approx(0.01 / LSB, rel=1e-4)
     assert float(figures["ron_max_ohm"]) == pytest.approx(150.0, rel=1e-3)
     assert float(figures["ron_ratio"]) == pytest.approx(1.0, abs=1e-3)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rumle import convert, sine, waves
+from rumle import LSB, SINE_FREQUENCY, convert, sine, waves
 
 VDD = 1.8
 
@@ -27,8 +27,8 @@ def write_waves(path, words, overflow=None, step=5e-9, period=5e-6, start=1e-6, 
         over[after] = VDD * bool(overflow and overflow[number])
         if inputs is not None:
             window = (time >= start + number * period - 1e-6) & (time < start + (number + 1) * period - 1e-6)
-            srcp[window] = 0.9 + inputs[number] * convert.LSB / 2
-            srcn[window] = 0.9 - inputs[number] * convert.LSB / 2
+            srcp[window] = 0.9 + inputs[number] * LSB / 2
+            srcn[window] = 0.9 - inputs[number] * LSB / 2
     columns |= {"v(srcp)": srcp, "v(srcn)": srcn, "v(sample)": sample, "v(drdy)": drdy, "v(ovr)": over}
     columns |= {f"v(dout{bit})": bits[bit] for bit in range(14)}
     if drop:
@@ -111,7 +111,7 @@ def test_convert_needs_six(tmp_path):
 
 def test_sine_error_of_a_known_sine():
     times = 1e-6 + np.arange(32) * 5e-6
-    outputs = 400 * np.sin(2 * np.pi * sine.FREQUENCY * times + 0.3) + 1.5
+    outputs = 400 * np.sin(2 * np.pi * SINE_FREQUENCY * times + 0.3) + 1.5
     outputs[7] += 0.9
     result = sine.figures(times, outputs)
     assert result["amplitude_lsb"] == pytest.approx(400, abs=0.1)

@@ -3,12 +3,12 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/rumle_ctrl.sv rtl/rumle_table.svh
 
-.PHONY: all build table test signoff check demo crossings plots clean
+.PHONY: all build layout table test signoff check demo crossings extracted plots clean
 
 all: build
 
 # BUILD
-build: build/rtl/rumle_cosim.vvp build/rtl/rumle_ctrl_gates.sp
+build: build/rtl/rumle_cosim.vvp build/rtl/rumle_ctrl_gates.sp layout
 
 build/rtl/rumle_cosim.vvp: bench/rumle_cosim.sv $(RTL)
 	mkdir -p $(@D)
@@ -20,6 +20,12 @@ build/rtl/rumle_ctrl_gates.v: scripts/synth_ctrl.tcl $(RTL)
 
 build/rtl/rumle_ctrl_gates.sp: build/rtl/rumle_ctrl_gates.v rumle/gates.py
 	$(PYTHON) -m rumle.gates $< $(KIT_CELLS) --name rumle_ctrl_gates --out $@
+
+# The core's layout, drawn with the PDK's device generators in Magic.
+layout: build/gds/rumle_core.gds
+
+build/gds/rumle_core.gds: layout/rumle_core.py
+	$(PYTHON) layout/rumle_core.py --out $@
 
 # The estimator table is committed; this regenerates it after the nominal noise changes.
 table:
@@ -44,10 +50,30 @@ demo: build
 	signoff sim signoff/rumle.toml sine --corner tt
 	@cat build/signoff/rumle.sim.sine/spec/sine/tt/post.log
 
-# Block benches at the crossings of the specification's ranges, outside CI.
+# Block benches at the crossings of the specification's ranges, outside CI, two simulations at a time.
+# The table is written even when a run fails, and then the target fails.
+CROSSINGS        := ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := sampler comparator offset settling powercell
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES)))
+
 crossings: build
-	signoff sim signoff/rumle.toml comparator sampler --corner slow_cold --at temp=125
-	signoff sim signoff/rumle.toml comparator sampler --corner fast_hot --at temp=-40 --at vdd=1.7
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; \
+	printf '%s\n' $(CROSSING_RUNS) | xargs -P 2 -I RUN sh -c \
+		'signoff sim -j 1 --samples 0 bench/crossings.toml $${0#*.} --corner $${0%%.*} --out build/crossings/$$0 > build/crossings/$$0.log 2>&1' RUN \
+		|| status=1; \
+	$(PYTHON) -m rumle.crossings build/crossings --corners $(CROSSINGS) --benches $(CROSSING_BENCHES) \
+		--out build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; \
+	exit $$status
+
+# The converter's benches on the extracted core, outside CI, one corner a run.
+EXTRACTED_CORNER  ?= tt
+EXTRACTED_BENCHES ?= sampler convert sine
+extracted: build
+	signoff sim -j 2 --samples 0 bench/extracted.toml $(EXTRACTED_BENCHES) --corner $(EXTRACTED_CORNER) \
+		--out build/extracted/$(EXTRACTED_CORNER)
 
 # Datasheet plots from the last signoff run; needs matplotlib, which CI does not install.
 plots:

@@ -8,6 +8,9 @@ Xdacn TOPN AN9 AN8 AN7 AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 B
 * WIRE LOADS
 * PD net to both DACs, the core and the latch, 400 um of met1
 Cwpd PDA VSSA 40f
+* comparator outputs to the SR latch, 30 um of met1
+Cwop OUTP VSSA 3f
+Cwon OUTN VSSA 3f
 * latch outputs to the controller, 150 um of met2
 Cwq Q VSSD 15f
 Cwqb QB VSSD 15f

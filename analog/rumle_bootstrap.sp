@@ -18,23 +18,28 @@ Xd1n delay1 track VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.1
 Xd1p delay1 track VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ long channel sets the delay
 Xd2n delayed delay1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ long channel sets the delay
 Xd2p delayed delay1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ long channel sets the delay
-Xgna ground track VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, falls at once on track
+* Xgna is weak so that the bottom plate stays grounded until delayed rises, while the capacitor
+* charges the switch gate. Released at once, the floating plate pair fell about 0.35 V below VSSA
+* and took the boost node with it (2.25 V across Xmpre at fast_hot).
+Xgna ground track VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak
 Xgnb ground delayed VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
 * The fast input is on the supply side so that its edge does not lift the middle node above VDDA.
-Xgpa nor2 track VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, a slow rise is wanted
-Xgpb ground delayed nor2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, a slow rise is wanted
+Xgpa nor2 track VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak, a slow rise is wanted
+Xgpb ground delayed nor2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ narrow, its channel couples into delayed
 
 * BOOTSTRAP CAPACITOR
-Xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 305 fF, ten times the gate load, boost near 0.9 VDDA
+Xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF, a smaller boost, see GATE DISCHARGE
 
 * RECHARGE IN HOLD
 Xmb bottom ground VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties the bottom plate well within the hold phase
 Xmt top gate VDDA top sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tops up the capacitor in 4 us of hold, well on the top plate
 
 * GATE DISCHARGE
-* Xmo1 is wider than Xmo2 so that the cascode node falls no faster than the gate. This keeps the
-* drain-source voltage of Xmo1 near 2 V for about 0.1 ns at the opening instead of 2.15 V.
-Xmo1 gate VDDA cascode VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode keeps the boosted gate off Xmo2
+* At the opening the cascode node falls to VDDA - Vth of Xmo1 before the gate discharges, so Xmo1
+* sees about Vin + boost - VDDA + Vth. The low threshold and the 10 um capacitor hold that to
+* 2.04 V at slow_cold, from 2.22 V. Xmo1 is wider than Xmo2 so that the cascode node falls no
+* faster than the gate.
+Xmo1 gate VDDA cascode VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode keeps the boosted gate off Xmo2
 Xmo2 cascode hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate falls in about 0.3 ns
 Xmx cascode hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ holds the cascode node at VDDA while tracking
 
@@ -49,8 +54,4 @@ Xmin bottom gate IN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 * Low threshold flattens Ron against the body effect (1.10 max/min over 0.3 to 1.5 V at tt).
 Xms OUT gate IN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ Ron 100 to 125 ohm over the corners
 
-* WIRE LOADS
-* boosted plate and switch gate, 20 um of met1 each
-Cwtop top VSSA 2f
-Cwgate gate VSSA 2f
 .ends rumle_bootstrap

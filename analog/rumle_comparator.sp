@@ -1,42 +1,55 @@
 * INPUT PAIR AND TAIL SWITCH
 * A subcircuit of its own so that the testbench can bias an identical copy for .noise.
 .subckt rumle_comparator_pair INP INN DP DN TAIL EVAL VSSA
-* 1 um2 gates for offset. The drain junctions and overlap set the noise, so W is kept small.
-Xinp DP INP SRC VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=0.55 ad=0.52 as=0.52 pd=4.18 ps=4.18
-Xinn DN INN SRC VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=0.55 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* Narrow, so that its gm follows the slow EVAL edge rather than the corner (see CLOCK GATE).
+Xinp DP INP SRC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinn DN INN SRC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail SRC EVAL TAIL VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop into the tail capacitor
 .ends rumle_comparator_pair
 
 .subckt rumle_comparator INP INN CLKC PD OUTP OUTN VDDA VSSA
 
 * CLOCK GATE
-* EVAL = NOR(CLKC, PD), RST its inverse
-Xg1 GN CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pull-up, twice minimum
-Xg2 EVAL PD GN VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xg3 EVAL CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+* EVAL = NOR(CLKC, PD), RST its inverse.
+* The pull-up is weak on purpose. EVAL rises in 1 to 2 ns, and the tail switch turns on along that
+* ramp, so the pair integrates with a current that its gate drive limits. This gives fast_hot,
+* whose pair would otherwise fire the latch soonest, nearly the same integration as slow_cold.
+* PD is on the supply side so that GN stays at VDDA between conversions. Xcgn holds GN when PD
+* rises with CLKC high: alone, the channel charge of Xg1 lifted it to VDDA + |Vtp| (2.3 V).
+Xg1 GN PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little channel charge
+Xg2 EVAL CLKC GN VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the EVAL ramp
+Xcgn VSSA GN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 25 fF
+Xg3 EVAL CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, a longer one pulled EVAL below VSSA
 Xg4 EVAL PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xg5 RST EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one small gate
+Xg5 RST EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two small gates
 Xg6 RST EVAL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT PAIR AND CAPACITOR TAIL
-* The pair draws its charge into Ctail, which is emptied in reset. As the tail rises the pair runs
-* into weak inversion and stops, so the charge of a decision is bounded by Ctail (Vcm - Vth).
+* The pair draws its charge into Ctail, which is emptied in reset.
 Xpair INP INN DP DN TAIL EVAL VSSA rumle_comparator_pair
 Xctail TAIL VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, a 5.5 um side stalled the latch at fast_hot
-Xdis TAIL RST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties 100 fF well within a reset
+* Wide, so that it catches TAIL as Xtail and Xweak turn off and dump their channel charge into it.
+Xdis TAIL RST VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A weak path beside Ctail finishes regeneration once the capacitor has filled. Without it the latch
+* stalled at ss, -40 C and low capacitance. Its gate is also part of the EVAL load.
+Xweak TAIL EVAL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LATCH
-Xlnp LN LP DP VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ narrow for DP, long for offset
-Xlnn LP LN DN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.6 ps=1.6
-Xlpp LN LP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for offset, restores the losing side
-Xlpn LP LN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Short devices, because the channel charge of 0.5 to 0.7 um gates lifted the high latch node
+* above VDDA in reset. The pair's gain ahead of the latch keeps their offset small.
+Xlnp LN LP DP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlnn LP LN DN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlpp LN LP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+Xlpn LP LN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * RESET
-* minimum, because their drain junctions load the integrating nodes
-Xrdp DP EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xrdn DN EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xrlp LP EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xrln LN EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pair's channel forms as the tail switch turns on and takes part of its charge from DP and DN.
+* Xrdp and Xrdn are wider than minimum so that they hold DP and DN below 1.95 V through that edge.
+* Xrlp and Xrln hold the high latch node while the low one and DP, DN rise in reset.
+Xrdp DP EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+Xrdn DN EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+Xrlp LP EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xrln LN EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * OUTPUT BUFFERS
 * Two inverters a side keep the SR latch off the latch nodes. The latch input capacitance follows

@@ -1,10 +1,11 @@
-RUMLE comparator testbench: decisions on 0.1 LSB, integration-phase noise, energy and power-down leakage
+RUMLE comparator testbench: decisions on 0.1 LSB, integration-phase noise, energy, power-down leakage and device stress
 .param vdd=1.8 vref=1.2 vcm=0.9
 .param lsb=2.34375m
 .param dv={0.1*lsb}
 .param period=156.25n
 .param tstart=20n
 
+.include analog/rumle_core.sp
 .include analog/rumle_comparator.sp
 .include analog/rumle_srlatch.sp
 
@@ -13,45 +14,42 @@ Vddp vddp 0 {vdd}
 Vddn vddn 0 {vdd}
 Vddl vddl 0 {vdd}
 
-* CLOCK AND POWER-DOWN
+* CLOCK, SAMPLE AND POWER-DOWN
+* SAMPLE stays low, so both switches of each core are open for the whole run.
 Vclkc clkc 0 pulse({vdd} 0 {tstart} 0.2n 0.2n {period/2-0.2n} {period})
-Vpd pd 0 pwl(0 0 {tstart+2*period+period/2} 0 {tstart+2*period+period/2+0.2n} {vdd})
+Vpd pd 0 pwl(0 0 {tstart+2*period+period/4} 0 {tstart+2*period+period/4+0.2n} {vdd})
+Vsample sample 0 0
 
-* INPUTS
+* SWITCH INPUTS
+Vvin vin 0 {vcm}
+Rvinpp vin vinpp 500
+Rvinpn vin vinpn 500
+Rvinnp vin vinnp 500
+Rvinnn vin vinnn 500
+
+* HELD INPUTS
 * Each top plate is the 9.5 pF DAC side. The 100 Mohm feed only sets the DC level (time constant 0.95 ms).
 Vcp_p srcpp 0 {vcm+dv/2}
 Vcp_n srcpn 0 {vcm-dv/2}
-Rcp_p srcpp inpp 100meg
-Rcp_n srcpn inpn 100meg
-Xdacpp inpp 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
-Xdacpn inpn 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
+Rcp_p srcpp toppp 100meg
+Rcp_n srcpn toppn 100meg
+Xdacpp toppp 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
+Xdacpn toppn 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
 
 Vcn_p srcnp 0 {vcm-dv/2}
 Vcn_n srcnn 0 {vcm+dv/2}
-Rcn_p srcnp innp 100meg
-Rcn_n srcnn innn 100meg
-Xdacnp innp 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
-Xdacnn innn 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
+Rcn_p srcnp topnp 100meg
+Rcn_n srcnn topnn 100meg
+Xdacnp topnp 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
+Xdacnn topnn 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
 
 * DEVICES UNDER TEST
 * positive input, Q must end high
-Xcmpp inpp inpn clkc pd outpp outnp vddp 0 rumle_comparator
+Xcorep vinpp vinpn toppp toppn sample clkc pd outpp outnp vddp 0 rumle_core
 Xlatp outnp outpp qp qbp vddl 0 rumle_srlatch
 * negative input, Q must end low
-Xcmpn innp innn clkc pd outpn outnn vddn 0 rumle_comparator
+Xcoren vinnp vinnn topnp topnn sample clkc pd outpn outnn vddn 0 rumle_core
 Xlatn outnn outpn qn qbn vddl 0 rumle_srlatch
-
-* OFFSET RAMP
-* The differential input rises 2 mV a period from -16 mV. The first decision for P places the
-* trip point, taken half a step below that input.
-Vddo vddo 0 {vdd}
-Vpdo pdo 0 0
-Vofp srcop 0 pwl(0 {vcm-8m} {tstart} {vcm-8m} {tstart+16*period} {vcm+8m})
-Vofn srcon 0 pwl(0 {vcm+8m} {tstart} {vcm+8m} {tstart+16*period} {vcm-8m})
-Rofp srcop ofp 500
-Rofn srcon ofn 500
-Xcmpo ofp ofn clkc pdo outpo outno vddo 0 rumle_comparator
-Xlato outno outpo qo qbo vddo 0 rumle_srlatch
 
 * WIRE LOADS
 * comparator outputs to the SR latch, 30 um of met1
@@ -59,11 +57,9 @@ Cwop outpp 0 3f
 Cwon outnp 0 3f
 Cwnp outpn 0 3f
 Cwnn outnn 0 3f
-Cwop_o outpo 0 3f
-Cwon_o outno 0 3f
 
 * SR latches start opposite to their expected decisions
-.ic v(qp)=0 v(qbp)={vdd} v(qn)={vdd} v(qbn)=0 v(qo)=0 v(qbo)={vdd}
+.ic v(qp)=0 v(qbp)={vdd} v(qn)={vdd} v(qbn)=0
 
 * NOISE COPY
 * Devices are silent in transient, so the noise is an estimate from .noise. The transient gives the
@@ -84,7 +80,13 @@ Rndn ndnb ndn 1k noisy=0
 Xnoise nin ncm ndp ndn ntail neval 0 rumle_comparator_pair
 
 .control
-save v(vddp) v(ndp) v(ndn) v(clkc) v(outpp) v(outnp) v(qp) v(qn) v(xcmpp.tail) v(xcmpp.dp) v(xcmpp.dn) v(xcmpp.lp) v(xcmpp.ln) v(xcmpp.eval) v(qo) i(vddp) i(vddn) i(vddl) inoise_spectrum onoise_spectrum inoise_total onoise_total
+save v(vddp) v(vddn) v(clkc) v(pd) v(qp) v(qn) i(vddp) i(vddn) i(vddl)
+save v(toppp) v(toppn) v(outpp) v(outnp) v(topnp) v(topnn) v(outpn) v(outnn)
+save v(xcorep.xcmp.gn) v(xcorep.xcmp.eval) v(xcorep.xcmp.rst) v(xcorep.xcmp.tail) v(xcorep.xcmp.xpair.src)
+save v(xcorep.xcmp.dp) v(xcorep.xcmp.dn) v(xcorep.xcmp.lp) v(xcorep.xcmp.ln) v(xcorep.xcmp.bp) v(xcorep.xcmp.bn)
+save v(xcoren.xcmp.gn) v(xcoren.xcmp.eval) v(xcoren.xcmp.rst) v(xcoren.xcmp.tail) v(xcoren.xcmp.xpair.src)
+save v(xcoren.xcmp.dp) v(xcoren.xcmp.dn) v(xcoren.xcmp.lp) v(xcoren.xcmp.ln) v(xcoren.xcmp.bp) v(xcoren.xcmp.bn)
+save inoise_spectrum onoise_spectrum inoise_total onoise_total
 tran 20p 960n
 
 * TRANSIENT FIGURES
@@ -96,7 +98,7 @@ let vq_fall = 0.1*vhigh
 let vcm_end = 1.9*vhigh
 let period = 156.25e-9
 let tstart = 20e-9
-let outsum = v(xcmpp.lp) + v(xcmpp.ln)
+let outsum = v(xcorep.xcmp.lp) + v(xcorep.xcmp.ln)
 let t_at_pos = tstart + 0.5*period
 let t_at_held = tstart + period - 1e-9
 let t_charge_from = tstart + period
@@ -116,6 +118,7 @@ meas tran charge_neg integ i(vddn) from=$&t_charge_from to=$&t_charge_to
 meas tran ileak_cmp avg i(vddp) from=$&t_leak_from to=$&t_leak_to
 meas tran ileak_latch avg i(vddl) from=$&t_leak_from to=$&t_leak_to
 
+* The core's VDDA also feeds both open switches, so energy and leakage include them.
 let t_int_ns = (tend - tfall)*1e9
 let t_resolve_pos_ns = (trise_q - tfall)*1e9
 let t_resolve_neg_ns = (tfall_q - tfall)*1e9
@@ -131,6 +134,13 @@ echo energy_fj = $&energy_fj
 echo leak_cmp_na = $&leak_cmp_na
 echo leak_latch_na = $&leak_latch_na
 
+* NET VOLTAGES FOR STRESS
+* Every net of each comparator, for the post script's largest voltage between two nets.
+set wr_vecnames
+set wr_singlescale
+wrdata comparator_nets.txt v(vddp) v(clkc) v(pd) v(toppp) v(toppn) v(outpp) v(outnp) v(xcorep.xcmp.gn) v(xcorep.xcmp.eval) v(xcorep.xcmp.rst) v(xcorep.xcmp.tail) v(xcorep.xcmp.xpair.src) v(xcorep.xcmp.dp) v(xcorep.xcmp.dn) v(xcorep.xcmp.lp) v(xcorep.xcmp.ln) v(xcorep.xcmp.bp) v(xcorep.xcmp.bn)
+wrdata comparator_nets_neg.txt v(vddn) v(clkc) v(pd) v(topnp) v(topnn) v(outpn) v(outnn) v(xcoren.xcmp.gn) v(xcoren.xcmp.eval) v(xcoren.xcmp.rst) v(xcoren.xcmp.tail) v(xcoren.xcmp.xpair.src) v(xcoren.xcmp.dp) v(xcoren.xcmp.dn) v(xcoren.xcmp.lp) v(xcoren.xcmp.ln) v(xcoren.xcmp.bp) v(xcoren.xcmp.bn)
+
 * BIAS SAMPLES
 * mid-points of equal slices of the integration window
 let slices = 8
@@ -141,10 +151,10 @@ let veval = vector(slices)
 let k = 0
 while k < slices
   let tk = tfall + (k + 0.5)*(tend - tfall)/slices
-  meas tran vt_k find v(xcmpp.tail) at=$&tk
-  meas tran vp_k find v(xcmpp.dp) at=$&tk
-  meas tran vn_k find v(xcmpp.dn) at=$&tk
-  meas tran ve_k find v(xcmpp.eval) at=$&tk
+  meas tran vt_k find v(xcorep.xcmp.tail) at=$&tk
+  meas tran vp_k find v(xcorep.xcmp.dp) at=$&tk
+  meas tran vn_k find v(xcorep.xcmp.dn) at=$&tk
+  meas tran ve_k find v(xcorep.xcmp.eval) at=$&tk
   let vtail[k] = vt_k
   let vdp[k] = vp_k
   let vdn[k] = vn_k
@@ -156,8 +166,6 @@ echo window_s = $&window > comparator_window.txt
 
 * NOISE AT EACH SAMPLE
 set appendwrite
-set wr_vecnames
-set wr_singlescale
 let k = 0
 while k < slices
   let vt_k = vtail[k]
@@ -175,16 +183,6 @@ while k < slices
   setplot tran1
   let k = k + 1
 end
-
-* OFFSET
-* A second run with a coarser step covers the ramp. Steps above 0.1 ns shift the trip point by
-* more than 1 mV.
-tran 0.1n 2.7u
-let vtrip = tran1.vhalf
-meas tran tflip when v(qo)=$&vtrip rise=1
-let flips = floor((tflip - tran1.tstart)/tran1.period)
-let offset_mv = 1e3*(-16e-3 + 2e-3*flips - 1e-3)
-echo offset_mv = $&offset_mv
 quit
 .endc
 .end

@@ -120,7 +120,12 @@ signoff/rumle.toml`` in CI.
      - Once the core is drawn, its extracted netlist is used in the comparator,
        convert and sine benches and in the block runs that feed the model. Those
        rows stay pending on the layout until then.
-     - Not built yet: the layout part on the pending list carries this rule.
+     - Open. The core is drawn and its extraction is judged in
+       ``signoff/core.toml``, where the case came true: the extracted
+       comparator reads 0.257 LSB at tt against 0.419 on the schematic. The
+       converter's rows stay on the schematic core until the comparator layout
+       is compact enough, and the layout part on the pending list says so.
+       ``make extracted`` runs the converter's benches on the extraction.
    * - C2
      - major
      - Code plus residue equals the sampled input whatever the comparator
@@ -131,3 +136,89 @@ signoff/rumle.toml`` in CI.
      - The agreement figure adds the amount by which the transistor residue lies
        beyond plus or minus 0.5 LSB, so a wrong code counts as disagreement.
      - Not built yet: the agreement part on the pending list carries this rule.
+
+Review of the first converter
+-----------------------------
+
+The first converter was read in the same way, with its netlists, benches and CI
+figures. Findings R11 to R19 came from that reading and from a second pass over
+the amended plan. R16 (the controller's own power) belongs with the flow, which
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - major
+     - The comparator read 0.31, 0.40 and 0.55 LSB at slow_cold, tt and
+       fast_hot (spread 1.78). Layout capacitance lowers the noise, so slow_cold
+       would fall under 0.3 LSB once extracted, and 0.55 LSB gives 61.6 dB with
+       the table at 0.40 LSB.
+     - A single-stage StrongARM with a slow EVAL ramp, so that the tail switch
+       limits the pair current and the fast corner integrates about as long as
+       the slow one, and a weak tail path that finishes regeneration.
+     - The own row comparator_window (0.33 to 0.50 LSB) at every corner,
+       beside comparator_noise, in signoff.
+   * - R12
+     - major
+     - Offset sigma of about 5.9 mV against a 15.5 LSB test search that must
+       also hold the input, the dither and the errors.
+     - The tester centres test mode on the offset that it measures, so the
+       search needs no offset bound. The offset is still measured.
+     - The offset bench, and the own row comparator_offset (sigma of 8 mismatch
+       samples at tt, 15 mV or less) in signoff.
+   * - R13
+     - major
+     - At ff and 1.9 V the boosted devices see 1.96 V and more, above the kit's
+       1.95 V for its 1.8 V devices, and nothing measured it.
+     - The sampler and comparator benches print the largest VDS, VGS and body
+       junction voltage of every device in the core. The switch was mended
+       from 2.19 to 2.25 V down to 2.05 to 2.12 V, which is still above the
+       limit.
+     - The own rows switch_stress, comparator_stress and
+       comparator_stress_ff_cold in signoff. switch_stress and
+       comparator_stress_ff_cold are on the pending list.
+   * - R14
+     - major
+     - The crossings run left out ff hot at low supply and the passives against
+       the transistors, where the first cut left the noise row.
+     - A configuration outside signoff/ declares the five crossings, and
+       ``make crossings`` runs each block's shortest bench at each.
+     - ``make crossings``, whose table is in the datasheet.
+   * - R15
+     - minor
+     - Three datasheet figures came from decks that were not in the
+       repository.
+     - The power cell has its own bench, the offset its own bench, and the
+       figure of a narrower DAC driver was dropped.
+     - The powercell and offset benches in signoff.
+   * - R17
+     - major
+     - The locked corners put cap high at slow_cold and cap low at fast_hot, so
+       a MIM that sets the noise widens its spread by 1.12.
+     - The window is judged at the locked corners and at both passives
+       crossings.
+     - comparator_window in signoff, and ``make crossings`` at
+       ss_cold_rc_low and ff_hot_rc_high.
+   * - R18
+     - major
+     - Once the core is drawn, a fault in the comparator's schematic alone
+       changes only LVS, and its row never moves.
+     - The input-pair fault is planted in the comparator's schematic and in
+       the layout script alike.
+     - The faults check in signoff.
+   * - R19
+     - major
+     - Under a layout fault only nets labelled in the top cell keep their
+       names, so a probe of an inner net voids the run.
+     - The layout script labels every inner net of the core with its
+       hierarchical schematic name (for example ``xcmp/dp``), and the benches
+       probe nets only.
+     - The layout fault core_dp_stub in the faults check of
+       ``signoff/core.toml``.

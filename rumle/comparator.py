@@ -1,12 +1,18 @@
-"""Noise figure of the comparator testbench, from the spectra that the deck wrote."""
+"""Noise and stress figures of the comparator testbench, from the files that the deck wrote."""
 
 import os
 import sys
 from pathlib import Path
 
-from rumle import LSB, noise
+from rumle import LSB, noise, stress
+from rumle.waves import read_table
 
 SLICES = 8
+
+# Each core under test and the file of its comparator's nets
+NET_FILES = {"xcorep": "comparator_nets.txt", "xcoren": "comparator_nets_neg.txt"}
+DECK_FILE = "run.sp"
+SCHEMATICS = stress.CORE_SCHEMATICS
 
 
 def figures_from(window_path, noise_path, slices=SLICES):
@@ -21,12 +27,28 @@ def figures_from(window_path, noise_path, slices=SLICES):
     }
 
 
+def comparator_stress(folder, schematics=SCHEMATICS):
+    """Largest bounded terminal voltage of the comparators' devices, the switches of the cores left out."""
+    subcircuits = stress.read_netlists(schematics)
+    deck = (folder / DECK_FILE).read_text()
+    peaks = []
+    for core, name in NET_FILES.items():
+        nets, model = stress.find_instance(deck, core, DECK_FILE)
+        found = [device for device in stress.devices(subcircuits, model, core, stress.top_vectors(nets))
+                 if device.path.startswith(f"{core}.xcmp.")]
+        peaks.append(stress.largest(read_table(folder / name), found))
+    return max(peaks, key=lambda peak: peak.volts)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
     folder = Path(folder)
     figures = figures_from(folder / "comparator_window.txt", folder / "comparator_noise.txt")
+    peak = comparator_stress(folder)
+    print(f"largest at {peak.time * 1e9:.3f} ns: {peak.device}, {'-'.join(peak.pair)}")
+    figures["stress_v"] = peak.volts
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

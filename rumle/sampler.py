@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rumle import LSB, SINE_FREQUENCY
+from rumle import LSB, SINE_FREQUENCY, stress
 from rumle.fit import fit_sine
 from rumle.waves import read_table
 
@@ -21,6 +21,11 @@ PROBE_RESISTOR = 500.0
 
 HELD_FILE = "sampler_held.txt"
 PROBE_FILE = "sampler_ron.txt"
+STRESS_FILE = "sampler_stress.txt"
+DECK_FILE = "run.sp"
+
+SCHEMATICS = stress.CORE_SCHEMATICS
+CORE = "xcore"
 
 
 def values_at(columns, name, times):
@@ -51,6 +56,13 @@ def probe_resistance(columns):
     return switch_in, (switch_out - switch_in) / current
 
 
+def core_stress(folder, schematics=SCHEMATICS):
+    subcircuits = stress.read_netlists(schematics)
+    nets, model = stress.find_instance((folder / DECK_FILE).read_text(), CORE, DECK_FILE)
+    devices = stress.devices(subcircuits, model, CORE, stress.top_vectors(nets))
+    return stress.largest(read_table(folder / STRESS_FILE), devices)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -71,6 +83,11 @@ def main():
     print(f"ron_max_ohm = {resistance.max():.2f}")
     print(f"ron_min_ohm = {resistance.min():.2f}")
     print(f"ron_ratio = {resistance.max() / resistance.min():.4f}")
+
+    # DEVICE STRESS
+    peak = core_stress(folder)
+    print(f"stress_v = {peak.volts:.4f}")
+    print(f"largest at {peak.time * 1e9:.3f} ns: {peak.device}, {'-'.join(peak.pair)}")
     return 0
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumle import LSB, SINE_FREQUENCY, sampler, waves
+from rumle import LSB, SINE_FREQUENCY, sampler, stress, waves
 
 CASES = Path(__file__).parent / "cases"
 HELD = ["v(topp)", "v(topn)"]
@@ -34,19 +34,47 @@ def probe_waveform(resistance):
     return time, switch_in, switch_in + current * resistance, level + 0.1
 
 
+CORE_LINE = "Xcore vinp vinn topp topn sample clkc pd outp outn vdda 0 rumle_core\n"
+
+
+def write_stress(folder, spike_index):
+    # every core net at 0 V with VDDA at 1.8 V, and one 2.5 V spike on a switch's cascode node
+    (folder / sampler.DECK_FILE).write_text("sampler stand-in\n" + CORE_LINE)
+    nets, model = stress.find_instance(CORE_LINE, "xcore")
+    devices = stress.devices(stress.read_netlists(sampler.SCHEMATICS), model, "xcore", stress.top_vectors(nets))
+    names = sorted({name for device in devices for name in device.vectors.values() if name != stress.GROUND})
+    time = np.arange(0, 160e-6, 50e-9)
+    columns = [np.where(np.arange(time.size) == spike_index, 2.5, 0.0) if name == "v(xcore.xswp.cascode)"
+               else np.full(time.size, 1.8 if name == "v(vdda)" else 0.0) for name in names]
+    write(folder / sampler.STRESS_FILE, names, time, *columns)
+
+
 def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
     error = 0.5 * LSB * (-1.0) ** np.arange(32)  # orthogonal to the fit, rms 0.5 LSB
     write(tmp_path / sampler.HELD_FILE, HELD, *held_waveform(error))
     write(tmp_path / sampler.PROBE_FILE, PROBE, *probe_waveform(150.0))
+    write_stress(tmp_path, 2000)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     assert sampler.main() == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["fit_err_lsb"]) == pytest.approx(0.5, rel=1e-3)
     assert float(figures["gain"]) == pytest.approx(0.98, rel=1e-5)
     assert float(figures["offset_lsb"]) == pytest.approx(0.01 / LSB, rel=1e-4)
     assert float(figures["ron_max_ohm"]) == pytest.approx(150.0, rel=1e-3)
     assert float(figures["ron_ratio"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["stress_v"]) == pytest.approx(2.5)
+
+
+def test_stress_needs_every_core_net(tmp_path):
+    write_stress(tmp_path, 2000)
+    lines = (tmp_path / sampler.STRESS_FILE).read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("v(xcore.xswn.gate)")
+    cut = [" ".join(word for index, word in enumerate(line.split()) if index != drop) for line in lines]
+    (tmp_path / sampler.STRESS_FILE).write_text("\n".join(cut) + "\n")
+    with pytest.raises(ValueError, match="xswn.gate"):
+        sampler.core_stress(tmp_path)
 
 
 def test_held_samples_read_one_cycle_after_opening():

@@ -2,7 +2,7 @@
 
 RUMLE converts a differential input of up to 2 VREF alpha peak-to-peak (about 2.36 Vpp at the typical corner) at 200 kS/s from a 6.4 MHz clock. Each conversion takes 32 clock cycles: six of sampling, ten decisions, and sixteen repeated comparisons of the residue. DOUT is a 14-bit word in 1/16 LSB, where 1 LSB is 2.34375 mV at the input.
 
-Every figure in this datasheet is from the schematic: transistor-level blocks with junction areas and estimated wire loads, and the controller RTL co-simulated in Icarus through d_cosim, except where a line says otherwise. Nothing is drawn or extracted yet, and the real-number model is not built yet. The run that gave each figure is named beside it. A "sim" run is `signoff sim signoff/rumle.toml BENCH --corner ...`.
+The core (both bootstrapped switches and the comparator) is drawn by `layout/rumle_core.py` and passes DRC and LVS in `signoff run signoff/core.toml`. Its extracted netlist is not yet used by the converter's rows, because the extracted comparator is quieter than the 0.3 LSB that the noise row needs (see the notes). Every figure below is therefore from the schematic (transistor-level blocks with junction areas, the controller RTL co-simulated in Icarus through d_cosim) unless its line says "extracted". Since the core was drawn, its schematic carries no wire loads of its own, because LVS admits no ideal element. The real-number model is not built yet. The run that gave each figure is named beside it. A "sim" run is `signoff sim signoff/rumle.toml BENCH --corner ...`.
 
 ## Pins
 
@@ -32,35 +32,73 @@ DOUT, DRDY, OVR and TPH are held low in power-down.
 | 16 to 31 | sixteen repeats of the residue. The ones are counted. |
 | next 0 | DOUT registered, DRDY high for one cycle. |
 
-At PD release the controller rail comes up first, RSTN rises after 342 to 804 ns (fast_hot to slow_cold, from a separate deck of the power cell with a 1 nF rail drawing 0.2 mA, kept outside the repository), and two flip-flops on CLK then start the first conversion at cycle 0.
+At PD release the controller rail comes up first, RSTN rises after the reset delay below, and two flip-flops on CLK then start the first conversion at cycle 0. The powercell bench loads the rail with 200 pF and 9 kohm (about 0.2 mA, the running controller).
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| reset delay, PD falling to RSTN rising (ns) | 509 | 798 | 341 | powercell bench, sim |
+| rail within 2% of VDDD (ns) | 50 | 69 | 42 | powercell bench, sim |
+| margin of the rail before RSTN (ns) | 459 | 729 | 299 | powercell bench, sim (own row rail_before_reset) |
 
 ## Performance
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| gain, output LSB over input LSB (1/alpha) | 1.0127 | 1.0116 | 1.0180 | convert bench |
-| offset (LSB) | -0.20 | -0.20 | -0.20 | convert bench |
-| DC inputs from the best-fit line (LSB) | 0.46 | 0.85 | 0.81 | convert bench |
-| first conversion after release, from that line (LSB) | 0.06 | 0.56 | 0.13 | convert bench |
-| sine, largest error from the best-fit sine (LSB) | 0.81 | 1.05 | 0.89 | sine bench |
-| sine, rms error from the best-fit sine (LSB) | 0.58 | 0.60 | 0.60 | sine bench |
-| sampling error of the held sine (LSB rms) | 0.0043 | 0.0030 | 0.0014 | sampler bench |
-| switch on-resistance over 0.3 to 1.5 V (ohm) | 101 to 110 | 93 to 103 | 113 to 123 | sampler bench |
-| comparator noise (LSB rms, estimate from .noise) | 0.40 | 0.31 | 0.55 | comparator bench |
-| comparator decision on 0.1 LSB (ns) | 4.9 | 12.2 | 2.9 | comparator bench |
-| comparator energy per decision (fJ) | 167 | 96 | 402 | comparator bench |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 3.33 | | | sine bench |
-| power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.16 | powerdown bench |
-| top-plate attenuation alpha | | 0.987 | | settling bench |
+| gain, output LSB over input LSB (1/alpha) | 1.0127 | 1.0116 | 1.0180 | convert bench, first converter |
+| DC inputs from the best-fit line (LSB) | 0.46 | 0.85 | 0.81 | convert bench, first converter |
+| first conversion after release, from that line (LSB) | 0.06 | 0.56 | 0.13 | convert bench, first converter |
+| sine, largest error from the best-fit sine (LSB) | 0.81 | 1.05 | 0.89 | sine bench, first converter |
+| sampling error of the held sine (LSB rms) | 0.0023 | 0.0019 | 0.0017 | sampler bench, sim |
+| switch on-resistance over 0.3 to 1.5 V (ohm) | 104 to 116 | 96 to 109 | 117 to 131 | sampler bench, sim |
+| largest device voltage in the core, sampler transient (V) | 2.06 | 2.05 | 2.12 | sampler bench, sim (own row switch_stress, not met) |
+| comparator noise (LSB rms, estimate from .noise) | 0.419 | 0.387 | 0.379 | comparator bench, sim |
+| comparator decision on 0.1 LSB (ns) | 3.1 | 5.1 | 4.3 | comparator bench, sim |
+| comparator energy per decision, core's VDDA (fJ) | 159 | 117 | 399 | comparator bench, sim |
+| largest device voltage in the comparator (V) | 1.86 | 1.78 | 1.94 | comparator bench, sim |
+| comparator offset, nominal (mV) | 0.125 | | | offset bench, sim (0.25 mV steps) |
+| comparator offset sigma, 8 mismatch samples (mV) | 8.9 | | | offset bench, sim |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 3.33 | | | sine bench, first converter |
+| power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.16 | powerdown bench, first converter |
 
-All of them are from `signoff run signoff/rumle.toml`, the CI run, on the schematic.
+The "first converter" figures are from the CI run of the first converter and were not rerun with the present comparator and switch. `signoff run signoff/rumle.toml` in CI makes every figure of this table again. The offset samples at tt read -21.9, -15.4, -0.6, -2.6, 0.6, -7.1, 4.9 and -8.4 mV (mean -6.3 mV).
+
+### Extracted core
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| comparator noise (LSB rms, estimate from .noise) | 0.257 | 0.289 | 0.237 | comparator bench, `signoff run signoff/core.toml` |
+| comparator decision on 0.1 LSB (ns) | 20.1 | 31.9 | 22.7 | comparator bench, the same |
+| trip point without mismatch (mV) | 0.125 | | | offset bench, the same (own row layout_offset) |
+| sampling error of the held sine (LSB rms) | 0.0051 | | | `make extracted` (sampler) |
+| largest device voltage in the core, sampler transient (V) | 1.99 | | | `make extracted` (sampler) |
+| DC inputs from the best-fit line (LSB) | | 0.73 | | `make extracted` (convert) |
+| first conversion after release, from that line (LSB) | | 0.09 | | `make extracted` (convert) |
+| sine, largest error from the best-fit sine (LSB) | | | 0.75 | `make extracted` (sine) |
+| analog power at 200 kS/s, VDDA + VREF (uW) | | | 8.18 | `make extracted` (sine) |
+
+The core measures 316.7 x 35.9 um (11641 um2) and adds 629 fF of wiring in all. TOPP and TOPN carry 24 fF each, the integrating nodes DP and DN about 10 fF each, and the latch nodes 17 fF each.
+
+![core layout](core_layout.png)
 
 ## Notes
 
-- The residue estimate is read from a 17-entry table generated by `rumle/table.py` for 0.38 LSB of comparator noise at the comparator (0.39 code LSB with alpha 0.97), bounded to 0.8 LSB. Transistor runs are noise-free, so every count is 0 or 16 and the estimate sits at plus or minus 0.8 LSB. That is the main part of the DC and sine errors above.
+- The residue estimate is read from a 17-entry table generated by `rumle/table.py` for 0.38 LSB of comparator noise at the comparator (0.39 code LSB with alpha 0.97), bounded to 0.8 LSB. The comparator now reads 0.42 LSB at tt on the schematic. The table is regenerated once the extracted comparator is final. Transistor runs are noise-free, so every count is 0 or 16 and the estimate sits at plus or minus 0.8 LSB. That is the main part of the DC and sine errors above.
 - The gain is 1/alpha: the top plate is attenuated by its parasitics, so the DAC steps are alpha times their nominal size and a code LSB at the input is alpha times 2.34375 mV.
-- DAC settling at slow_cold with 45% clock duty: the C8 halves stepping down and up leave 4.3e-5 and 2.0e-6 LSB on the top plates at the comparator's clock edge (settling bench, sim at slow_cold). At half the C8 pull-up width the error rises to 0.1 LSB (a copy of the settling bench with narrower drivers, outside the repository), so the driver has about a factor of 2 in hand.
-- Input switch: Ron is 93 to 123 ohm over 0.3 to 1.5 V at the three corners, and 157 to 178 ohm at the ss 1.7 V 125 C crossing (sampler bench, `make crossings`, outside CI).
-- Comparator at the crossings (comparator bench, `make crossings`, outside CI): 0.50 LSB at ss, 1.7 V, 125 C and 0.34 LSB at ff, 1.7 V, -40 C. Decisions on 0.1 LSB resolve in 12.2 ns at slow_cold.
-- Comparator offset: about 5.9 mV sigma over 8 mismatch samples at tt (a copy of the comparator bench without its 0.1 LSB decision checks, which mismatch can void, run outside the repository). It is not trimmed, and it is larger than the 3.9 mV that the test-mode search range allows.
-- Power-down current is the sum of the magnitudes of the VDDA, VDDD and VREF currents with CLK running, with the controller as a synthesised netlist of sky130_fd_sc_hd cells behind its header. The routed netlist replaces it once the controller has been through the flow.
+- DAC settling at slow_cold with 45% clock duty: the C8 halves stepping down and up leave 4.3e-5 and 2.0e-6 LSB on the top plates at the comparator's clock edge (settling bench, sim at slow_cold).
+- The device voltage figures take VDS, VGS to either diffusion and the body junction, which the kit bounds at 1.95 V for its 1.8 V devices. Gate to body is left out, because a bootstrapped NMOS switch carries about 3 V there by design.
+- The extracted comparator misses the noise row. The single-row layout puts about 10 fF of wiring on each integrating node against about 3 fF of devices, which lengthens the integration from 1.45 to 4.9 ns at tt and lowers the noise. Its decisions on 0.1 LSB are still right at every corner, and the extracted converter converts (table above). A compact comparator layout is the next step.
+- The comparator's offset is not trimmed. Test mode does not need a bound on it, because the tester centres the test input on the offset that it measures. The own row comparator_offset holds sigma at 15 mV or less, which keeps six sigma inside the 94 mV between the largest DC test input and the end of the code range.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no locked corner covers, from `bench/crossings.toml`, outside CI. The table below is from one run of that target on the schematic blocks of this datasheet (the comparator and offset benches were run again after the last comparator change). It was not rerun on the extracted core.
+
+| crossing | process, supply, temperature, R and C | switch stress (V) | sampling (LSB rms) | Ron (ohm) | noise (LSB) | decision (ns) | offset (mV) | settling (LSB) | reset delay (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss, 1.7 V, 125 C | 1.942 | 0.0018 | 165 to 193 | 0.456 | 4.0 | 0.25 | 4.3e-5 | 736 |
+| ff_hot_low | ff, 1.7 V, 125 C | 1.914 | 0.0023 | 128 to 145 | 0.404 | 3.7 | 0.25 | 4.3e-5 | 514 |
+| ff_cold | ff, 1.9 V, -40 C | 2.199 | 0.0029 | 72 to 77 | 0.365 | 2.7 | 0.25 | 4.3e-5 | 348 |
+| ss_cold_rc_low | ss, 1.7 V, -40 C, R and C low | 2.045 | 0.0046 | 99 to 116 | 0.386 | 5.6 | 0.25 | 8.5e-5 | 633 |
+| ff_hot_rc_high | ff, 1.9 V, 125 C, R and C high | 2.122 | 0.0017 | 114 to 125 | 0.381 | 3.7 | 0.25 | 4.3e-5 | 431 |
+
+The comparator noise holds the 0.33 to 0.50 LSB window at every crossing. The switch's device stress misses 1.95 V at three of them, as it does at the locked corners. The comparator's own device stress reads 1.974 V at ff, 1.9 V, -40 C, which is kept as the own row comparator_stress_ff_cold.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building RUMLE, with its cause and fix. Figures are from schematic runs unless a note says otherwise.
+Each design failure met while building RUMLE, with its cause and fix. Figures are from schematic runs unless a note says otherwise, and attempts are listed with their figures so that an open limit keeps its record.
 
 ## Comparator and SR latch
 
@@ -8,24 +8,53 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **A 0.1 LSB input was decided the wrong way.** The SR latch's input capacitance follows its stored state, which loaded the latch nodes unequally and gave an offset that favoured the last decision. Two inverters now buffer each comparator output, which also restores the full swing.
 - **The noise estimate read low.** Slices of the integration window taken during the clock edge looked quiet, and capacitive feedthrough raised the gain at high frequency. The biased copy now takes its clock level from the transient, and the gain is read at low frequency.
 - **SR latch leaked 58 nA at fast_hot.** High-threshold PMOS and 0.3 um NMOS bring it to 0.5 nA.
-- **Noise spread of 1.78 instead of about 1.4 (open).** The comparator reads 0.31 LSB at slow_cold, 0.40 at tt and 0.55 at fast_hot. The locked row (0.3 to 0.6 LSB) holds, but fast_hot is above the 0.52 LSB that the estimator budget assumes. The integration lasts only 0.3 to 0.7 ns and ends when the latch fires, not when the tail capacitor fills, so the charge limit of the capacitor tail never acts. Explicit capacitors at the integrating nodes (1 x 1 um MIM) made the spread 2.04 and the noise too low, so the first cut has none, which departs from the plan. A double-tail comparator, whose preamplifier stops when its tail fills and hands over to a separate latch, is the likely fix.
-- **Offset sigma of about 5.9 mV over 8 mismatch samples at tt (open).** The test-mode search needs 3.9 mV or less. One sample read +15 mV. The 1 um2 input pair is the likely cause, and a pair of 2.3 times the area conflicts with the noise window at present.
+- **Noise spread of 1.78 in the first cut.** The comparator read 0.31, 0.40 and 0.55 LSB at slow_cold, tt and fast_hot. The integration lasted only 0.3 to 0.7 ns and ended when the latch fired, so the charge limit of the capacitor tail never acted, and threshold, overdrive and temperature all moved the noise the same way. Explicit 1 x 1 um MIM capacitors at the integrating nodes made the spread 2.04.
+- **A smaller tail capacitor with a weak parallel tail path did not narrow the spread.** Once the capacitor filled, the pair went on integrating in weak inversion, where gm/I follows 1/T, and the spread stayed near 1.75 (4 x 4 and 3 x 3 um tails, 0.42/2 to 0.42/8 um paths).
+- **Bleeders at the integrating nodes lifted DP to 2.1 V.** EVAL-gated 0.42 x 8 um bleeders put the window right (0.357, 0.421, 0.479 LSB), but their channel charge pushed DP above VDDA at every evaluation edge. Stacked, PMOS and tail-gated variants were worse or stalled the latch, so the idea was dropped.
+- **Fix for the spread: a slow EVAL ramp.** The NOR that makes EVAL now has a weak 0.42 um pull-up, so EVAL rises in 1 to 2 ns and the tail switch limits the pair current along that ramp. The fast corner, whose pair would otherwise fire the latch first, then integrates nearly as long as the slow one. The schematic reads 0.387, 0.419 and 0.379 LSB at slow_cold, tt and fast_hot (spread 1.11), and 0.365 to 0.456 LSB at the five crossings.
+- **Latch stalled at ss, -40 C and low capacitance with the slow ramp.** The 100 fF tail filled before the latch had regenerated. A 0.42/4 um NMOS from the tail to VSSA, gated by EVAL, now finishes the regeneration.
+- **DP and DN at 2.01 to 2.11 V at the start of evaluation.** The pair's channel forms as the tail switch turns on and takes charge from DP and DN while their reset PMOS are turning off. The slow ramp and 0.7 um DP/DN reset devices cured it.
+- **GN at 2.29 V when PD rose with CLKC high.** The node inside the NOR's PMOS stack was pumped above VDDA by the channel charge of the stack. The stack order is swapped (PD on the supply side), and a 2 x 1.5 um NMOS gate capacitor holds GN.
+- **The high latch node at 2.06 to 2.14 V in every reset.** Channel charge of the 0.5 to 0.7 um latch gates was the cause. The latch devices are now 0.15 um long, and the LP/LN reset PMOS 1.5 um wide.
+- **TAIL at -0.1 V and EVAL at -0.16 V in reset.** Channel charge of the weak path and the tail switch pulled TAIL below ground, which a 1 um discharge device stops. A longer EVAL pull-down did the same to EVAL, so it stays at 0.15 um.
+- **The bench's PD edge fell exactly on a CLKC rising edge.** Two pull-downs then reset EVAL at once. PD now rises in the middle of an evaluation, which also tests that PD forces a reset while CLKC asks for an evaluation.
+- **Output buffer nodes 74 mV below VSSA at ff, 1.9 V, -40 C (open).** The comparator's largest device voltage reads 1.974 V at that crossing against 1.95 V. Buffers 1.5 times wider gave 1.958 V and were not kept. The case is the own row comparator_stress_ff_cold.
+- **Offset sigma rose to 8.8 mV.** The smaller input pair (1 x 0.55 um) and the short latch devices that the stress fixes need are the cause. Test mode no longer needs a bound on the offset, because the tester centres on it, and the own row comparator_offset holds sigma at 15 mV or less for the normal conversion range.
 
 ## Bootstrapped switch
 
-- **Power-down leakage of 348 nA per switch at ff and 125 C.** The 0.15 um PMOS devices leak about 190 nA/um there. Every PMOS in the switch is now 0.3 um long or more, which leaves 0.8 nA per switch (a separate deck of the switch, outside the repository, ff 1.9 V 125 C).
+- **Power-down leakage of 348 nA per switch at ff and 125 C.** The 0.15 um PMOS devices leak about 190 nA/um there. Every PMOS in the switch is now 0.3 um long or more. The whole converter then draws 0.16 uA in power-down at fast_hot (powerdown bench), and no per-switch figure is kept.
 - **Ron rose at ff and 125 C (ratio 1.21 over the input range).** The bootstrap capacitor discharged through the same short PMOS devices during tracking. The longer devices cured it (ratio 1.10).
 - **2.15 V drain-source on the gate-discharge cascode at the opening.** The lower device pulled the cascode node down faster than the gate followed. We widened the cascode and narrowed the lower device, which gives 2.02 V for about 0.1 ns at ss and 1.91 V at ff.
 - **Ron readings scattered between 80 and 145 ohm in the sampler bench.** A 20 mV probe step sat at the default tolerance, and trapezoidal integration rang on alternate steps. The probe step is now 100 mV, with `reltol=1e-4` and gear integration.
 - **Input kick at the opening (not fixed).** The bottom plate drags the input down by up to 76 mV through the input-side device as the gate discharges. It is mostly common mode and cancels in the differential samples (sampling error 0.005 LSB rms at worst).
-- **Boosted gate at 1.96 V (open).** At ff and 1.9 V the boosted devices see 1.96 V gate-source and gate-drain, just above the 1.95 V that the 1.8 V devices allow. It has to be checked against the kit's reliability rules before the core is drawn.
+- **Device voltages of 2.19 to 2.25 V in the switch at the three corners.** Once the sampler bench printed the largest bounded voltage of every device (VDS, VGS to either diffusion and the body junction), three cases stood out. At the start of tracking the bottom plate was released before the capacitor had charged the gate, and the floating plate pair fell 0.35 V below VSSA and pulled Xmpre with it. A 2 um long Xgna now keeps the plate grounded until the delayed edge. At the opening, Xmo1 sees about the input plus the boost minus VDDA plus its threshold, which a low-threshold Xmo1 and a 10 x 10 um capacitor (from 12 x 12) bring down to 2.04 V.
+- **Switch device stress above 1.95 V (open).** What is left is a set of sub-nanosecond Miller kicks of 0.1 to 0.3 V in the switch's control logic at the SAMPLE edges (the delayed node goes to -0.45 V and to VDDA + 0.22 V), giving 2.05 to 2.12 V at the corners and 2.20 V at ff, 1.9 V, -40 C. The boosted path itself reads 1.96 to 2.06 V. Re-sizing the delay chain made it worse (2.19 and 2.37 V at fast_hot), so a change of topology is needed, such as a capacitor on the delay nodes. Seven attempts are recorded on signoff/pending.
+- **Gate to body is not bounded.** A bootstrapped NMOS switch with its body on VSSA carries about 3 V from gate to body by design. The kit bounds VDS, VGS and VBS of its 1.8 V devices, so the stress figure takes those and leaves gate to body out.
 
 ## Capacitor DAC and power cell
 
 - **Settling error of 0.14 LSB in the first settling run.** The operating point left the floating top plates near 0 V, so the C8 step forward-biased the hold switch's junction. The bench now starts the top plates at VCM with `.ic`, as the converter does after sampling.
-- **Controller rail slower than the reset delay.** With a 60 um header the rail was current-limited and reached 2% of VDDD only after RSTN had risen. The header is now 160/0.25 um in 16 fingers, the gate pull-down 0.5 um wide, and the delay capacitor 350 fF (reset delay 342 to 804 ns over the corners, rail within 2% in 189 to 320 ns).
+- **Controller rail slower than the reset delay.** With a 60 um header the rail was current-limited and reached 2% of VDDD only after RSTN had risen. The header is now 160/0.25 um in 16 fingers, the gate pull-down 0.5 um wide, and the delay capacitor 350 fF (powercell bench with 200 pF and 9 kohm on the rail: reset delay 341, 509 and 798 ns at fast_hot, tt and slow_cold, rail within 2% after 42, 50 and 69 ns).
 - **Model parameter error on a 0.42 x 20 um PMOS at ss.** The kit's model rejects that size, so the reset-delay PMOS is two 10 um devices in series.
 - **Short PMOS leakage.** The kit's 0.15 um PMOS leaks about 0.24 uA/um at fast_hot, so every pull-up on VDDA or VDDD in the DAC gates and the power cell is 0.35 um long (about 28 pA/um).
+
+## Core layout
+
+- **Met1 area at the generator's gate contact.** The kit generator's lower gate contact left 0.067 um2 of met1 against the 0.083 um2 of m1.6 in both DRC decks. The devices are generated with the upper contact only.
+- **Via spacing at the axis.** The gate vias of mirrored neighbours collided at the core's axis (m1.2, m2.2). The gate via now sits over the left side of each guard ring and the body via over the right side.
+- **Magic's batch mode refused the first generated device** ("Box tool must be present") until a box was set before the first call.
+- **Latch stalled on the first extraction.** With the comparator before the weak tail path, 10 to 20 fF of wiring on DP, DN, LP and LN took more charge than the 100 fF tail held, and LP and LN stopped near 1.25 V. The weak tail path of the present comparator finishes the regeneration.
+- **Systematic offset from the channel order.** DP and DN first sat in neighbouring channel rows with different neighbours (11.20 and 11.75 fF), and both 0.1 LSB decisions failed on the extraction. They now run in the order DP LP LN DN between ground rows, with stubs of equal length, and differ by less than 0.05 fF (trip point 0.125 mV without mismatch).
+- **Sampler post failed on the extracted core.** signoff renames a probe of an inner net of the flat extraction from v(xcore.xswp.gate) to v(xcore.xswp_gate). The stress measurement now compares names in the flat form.
+- **Extracted comparator below the noise row (open).** The wiring of the single-row layout (about 10 fF on each integrating node against 3 fF of devices) lengthens the integration from 1.45 to 4.9 ns at tt, and the noise reads 0.289, 0.257 and 0.237 LSB at slow_cold, tt and fast_hot. Three layout versions read 0.247, 0.257 and 0.257 LSB at tt (narrower stubs and wider channel rows took DP from 11.2 to 9.8 fF only). Seventeen sizings against the extracted wiring were then run on the extraction, for example:
+  - a low-threshold input pair of the same size lowered the noise to 0.192 LSB at tt, because the pair current follows the EVAL ramp through the tail switch, so gm rose while gm/I did not fall
+  - a low-threshold latch NMOS moved it to 0.196 LSB, and a 1 um one raised the device stress to 1.955 V
+  - a 1 um EVAL pull-up levelled the corners at 0.287, 0.286 and 0.264 LSB
+  - a narrow, long low-threshold pair (0.84/2 um), a 6 um tail switch, a 2 um pull-up and an 11 x 11 um tail capacitor gave 0.262, 0.338 and 0.410 LSB, because a faster EVAL ramp separates the corners again
+  - a 4 um long pair left the positive decision unresolved at tt
+
+  None of them reached 0.3 LSB at all three corners, and every one took 26 to 34 ns to resolve 0.1 LSB at slow_cold. The extracted comparator also reads 2.04 V of device stress at fast_hot. Less wiring on DP, DN, LP and LN, from a compact comparator layout, is needed before the extracted core can replace the schematic in the converter's rows.
 
 ## Controller co-simulation
 

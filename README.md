@@ -20,23 +20,26 @@ The core (both switches and the comparator) is drawn by a script and passes DRC 
 
 | row | limit | tt | slow_cold | fast_hot | from | run |
 |---|---|---|---|---|---|---|
-| sampling error of the held sine (LSB rms) | 0.15 | 0.0023 | 0.0019 | 0.0017 | schematic | sampler bench, sim |
-| DC inputs from the best-fit line (LSB) | 3 | 0.46 | 0.85 | 0.81 | schematic | convert bench, first converter |
-| first conversion after release (LSB) | 3 | 0.06 | 0.56 | 0.13 | schematic | convert bench, first converter |
-| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.81 | 1.05 | 0.89 | schematic | sine bench, first converter |
-| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.419 | 0.387 | 0.379 | schematic | comparator bench, sim |
-| the same, own window of the estimator budget | 0.33 to 0.50 | 0.419 | 0.387 | 0.379 | schematic | comparator bench, sim |
-| comparator noise of the extracted core | 0.3 to 0.6 | 0.257 | 0.289 | 0.237 | extracted | comparator bench, core run (open) |
-| comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 8.9 | | | schematic | offset bench, sim |
-| largest device voltage, switches (V, own row) | 1.95 | 2.06 | 2.05 | 2.12 | schematic | sampler bench, sim (open) |
-| largest device voltage, comparator (V, own row) | 1.95 | 1.86 | 1.78 | 1.94 | schematic | comparator bench, sim |
-| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.002 | 0.002 | 0.16 | schematic | powerdown bench, first converter |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 3.33 | | | schematic | sine bench, first converter |
+| sampling error of the held sine (LSB rms) | 0.15 | 0.0031 | 0.0021 | 0.0038 | schematic | sampler bench |
+| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0039 | | | schematic | sampler bench |
+| DC inputs from the best-fit line (LSB) | 3 | 0.73 | 0.58 | 0.76 | schematic | convert bench |
+| first conversion after release (LSB) | 3 | 0.09 | 0.41 | 0.51 | schematic | convert bench |
+| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 1.13 | | | schematic | convert bench |
+| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.94 | 0.86 | 0.89 | schematic | sine bench |
+| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.419 | 0.387 | 0.379 | schematic | comparator bench |
+| the same, own window of the estimator budget | 0.33 to 0.50 | 0.419 | 0.387 | 0.379 | schematic | comparator bench |
+| comparator noise of the extracted core (open) | 0.3 to 0.6 | 0.257 | 0.289 | 0.237 | extracted | comparator bench, core run |
+| comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 8.9 | | | schematic | offset bench |
+| largest device voltage, switches (V, own row, open) | 1.95 | 2.06 | 2.06 | 2.13 | schematic | sampler bench |
+| largest device voltage, comparator (V, own row) | 1.95 | 1.86 | 1.78 | 1.94 | schematic | comparator bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.002 | 0.002 | 0.043 | schematic | powerdown bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 3.43 | | | schematic | sine bench |
+| DAC settling error at the comparator edge, 45% duty (LSB, own row) | 0.1 | | 4.3e-5 | | schematic | settling bench |
 | test-mode calibration, model SNDR, model agreement, logic bench, flow | | | | | | not built yet |
 
-A "sim" figure is from `signoff sim signoff/rumle.toml BENCH --corner CORNER` on the present blocks. A "first converter" figure is from the CI run of the first converter, before the comparator and switch were changed, and `signoff run signoff/rumle.toml` in CI makes all of them again. The "core run" is `signoff run signoff/core.toml`. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C).
+Each run is `signoff run signoff/rumle.toml` (the CI run), except the "core run", which is `signoff run signoff/core.toml`. Their benches are also run one at a time with `signoff sim signoff/rumle.toml BENCH --corner CORNER`. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C).
 
-The full list of rows, with what is still open, is in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the figures behind each row, `doc/sine.png` shows the sine conversions of the first converter at the three corners, and `doc/core_layout.png` shows the drawn core.
+The full list of rows, with what is still open, is in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the figures behind each row, `doc/sine.png` shows the sine conversions of the first converter at the three corners (not redrawn since), and `doc/core_layout.png` shows the drawn core.
 
 ![sine](doc/sine.png)
 
@@ -49,7 +52,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 
 `make layout` draws the core into `build/gds/rumle_core.gds` (part of `make build`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make extracted` runs the converter's benches on the extracted core (`EXTRACTED_CORNER`, `EXTRACTED_BENCHES`), both outside CI. `make plots` redraws `doc/sine.png` from the last signoff run and needs matplotlib, which CI does not install.
 
-A whole `make check` took about 16 minutes on 8 cores, most of it the three sine runs of about 9 minutes each. On 2 cores it will take about three times as long.
+A whole `make check` took 43 minutes on 8 cores from a clean clone, most of it the three sine runs, which ran beside the other benches for 15 to 20 minutes each. On 2 cores it will take about three times as long.
 
 ## Tools
 

@@ -36,31 +36,32 @@ At PD release the controller rail comes up first, RSTN rises after the reset del
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| reset delay, PD falling to RSTN rising (ns) | 509 | 798 | 341 | powercell bench, sim |
-| rail within 2% of VDDD (ns) | 50 | 69 | 42 | powercell bench, sim |
-| margin of the rail before RSTN (ns) | 459 | 729 | 299 | powercell bench, sim (own row rail_before_reset) |
+| reset delay, PD falling to RSTN rising (ns) | 509 | 798 | 341 | powercell bench |
+| rail within 2% of VDDD (ns) | 50 | 69 | 42 | powercell bench |
+| margin of the rail before RSTN (ns) | 459 | 729 | 299 | powercell bench (own row rail_before_reset) |
 
 ## Performance
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| gain, output LSB over input LSB (1/alpha) | 1.0127 | 1.0116 | 1.0180 | convert bench, first converter |
-| DC inputs from the best-fit line (LSB) | 0.46 | 0.85 | 0.81 | convert bench, first converter |
-| first conversion after release, from that line (LSB) | 0.06 | 0.56 | 0.13 | convert bench, first converter |
-| sine, largest error from the best-fit sine (LSB) | 0.81 | 1.05 | 0.89 | sine bench, first converter |
-| sampling error of the held sine (LSB rms) | 0.0023 | 0.0019 | 0.0017 | sampler bench, sim |
-| switch on-resistance over 0.3 to 1.5 V (ohm) | 104 to 116 | 96 to 109 | 117 to 131 | sampler bench, sim |
-| largest device voltage in the core, sampler transient (V) | 2.06 | 2.05 | 2.12 | sampler bench, sim (own row switch_stress, not met) |
-| comparator noise (LSB rms, estimate from .noise) | 0.419 | 0.387 | 0.379 | comparator bench, sim |
-| comparator decision on 0.1 LSB (ns) | 3.1 | 5.1 | 4.3 | comparator bench, sim |
-| comparator energy per decision, core's VDDA (fJ) | 159 | 117 | 399 | comparator bench, sim |
-| largest device voltage in the comparator (V) | 1.86 | 1.78 | 1.94 | comparator bench, sim |
+| gain, output LSB over input LSB (1/alpha) | 1.0137 | 1.0126 | 1.0158 | convert bench |
+| DC inputs from the best-fit line (LSB) | 0.73 | 0.58 | 0.76 | convert bench |
+| first conversion after release, from that line (LSB) | 0.09 | 0.41 | 0.51 | convert bench |
+| sine, largest error from the best-fit sine (LSB) | 0.94 | 0.86 | 0.89 | sine bench |
+| sine, rms error from the best-fit sine (LSB) | 0.59 | 0.44 | 0.57 | sine bench |
+| sampling error of the held sine (LSB rms) | 0.0031 | 0.0021 | 0.0038 | sampler bench |
+| switch on-resistance over 0.3 to 1.5 V (ohm) | 103 to 113 | 95 to 106 | 116 to 127 | sampler bench |
+| largest device voltage in the core, sampler transient (V) | 2.06 | 2.06 | 2.13 | sampler bench (own row switch_stress, not met) |
+| comparator noise (LSB rms, estimate from .noise) | 0.419 | 0.387 | 0.379 | comparator bench |
+| comparator decision on 0.1 LSB (ns) | 3.1 | 5.1 | 4.3 | comparator bench |
+| comparator energy per decision, core's VDDA (fJ) | 159 | 117 | 399 | comparator bench |
+| largest device voltage in the comparator (V) | 1.86 | 1.78 | 1.94 | comparator bench |
 | comparator offset, nominal (mV) | 0.125 | | | offset bench, sim (0.25 mV steps) |
-| comparator offset sigma, 8 mismatch samples (mV) | 8.9 | | | offset bench, sim |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 3.33 | | | sine bench, first converter |
-| power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.16 | powerdown bench, first converter |
+| comparator offset sigma, 8 mismatch samples (mV) | 8.9 | | | offset bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 3.43 | 3.67 | 4.28 | sine bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.043 | powerdown bench |
 
-The "first converter" figures are from the CI run of the first converter and were not rerun with the present comparator and switch. `signoff run signoff/rumle.toml` in CI makes every figure of this table again. The offset samples at tt read -21.9, -15.4, -0.6, -2.6, 0.6, -7.1, 4.9 and -8.4 mV (mean -6.3 mV).
+Every figure of this table is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the line marked sim. The offset samples at tt read -21.9, -15.4, -0.6, -2.6, 0.6, -7.1, 4.9 and -8.4 mV (mean -6.3 mV).
 
 ### Extracted core
 

@@ -12,7 +12,6 @@ SLICES = 8
 # Each core under test and the file of its comparator's nets
 NET_FILES = {"xcorep": "comparator_nets.txt", "xcoren": "comparator_nets_neg.txt"}
 DECK_FILE = "run.sp"
-SCHEMATICS = stress.CORE_SCHEMATICS
 
 
 def figures_from(window_path, noise_path, slices=SLICES):
@@ -27,14 +26,12 @@ def figures_from(window_path, noise_path, slices=SLICES):
     }
 
 
-def comparator_stress(folder, schematics=SCHEMATICS):
+def comparator_stress(folder):
     """Largest bounded terminal voltage of the comparators' devices, the switches of the cores left out."""
-    subcircuits = stress.read_netlists(schematics)
     deck = (folder / DECK_FILE).read_text()
     peaks = []
     for core, name in NET_FILES.items():
-        nets, model = stress.find_instance(deck, core, DECK_FILE)
-        found = [device for device in stress.devices(subcircuits, model, core, stress.top_vectors(nets))
+        found = [device for device in stress.instance_devices(deck, core, source=DECK_FILE)
                  if device.path.startswith(f"{core}.xcmp.")]
         peaks.append(stress.largest(read_table(folder / name), found))
     return max(peaks, key=lambda peak: peak.volts)

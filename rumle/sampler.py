@@ -24,7 +24,6 @@ PROBE_FILE = "sampler_ron.txt"
 STRESS_FILE = "sampler_stress.txt"
 DECK_FILE = "run.sp"
 
-SCHEMATICS = stress.CORE_SCHEMATICS
 CORE = "xcore"
 
 
@@ -56,10 +55,8 @@ def probe_resistance(columns):
     return switch_in, (switch_out - switch_in) / current
 
 
-def core_stress(folder, schematics=SCHEMATICS):
-    subcircuits = stress.read_netlists(schematics)
-    nets, model = stress.find_instance((folder / DECK_FILE).read_text(), CORE, DECK_FILE)
-    devices = stress.devices(subcircuits, model, CORE, stress.top_vectors(nets))
+def core_stress(folder):
+    devices = stress.instance_devices((folder / DECK_FILE).read_text(), CORE, source=DECK_FILE)
     return stress.largest(read_table(folder / STRESS_FILE), devices)
 
 

@@ -158,6 +158,12 @@ def top_vectors(nets):
     return [GROUND if net == GROUND else f"v({net})" for net in nets]
 
 
+def instance_devices(deck, name, schematics=CORE_SCHEMATICS, source="deck"):
+    """Every 1.8 V transistor below the top-level instance `name` of a deck's text."""
+    nets, model = find_instance(deck, name, source)
+    return devices(read_netlists(schematics), model, name.lower(), top_vectors(nets))
+
+
 def terminal_voltages(device, wave):
     """The voltages that the kit bounds for its 1.8 V devices (VDS, VGS and VBS), as magnitudes.
 

@@ -23,10 +23,8 @@ def bench_folder(folder, nets="comparator_stress_nets.txt", rows=None):
 
 
 def comparator_devices():
-    nets, model = stress.find_instance((CASES / "comparator_stress_run.sp").read_text(), "xcorep")
-    return [device for device in stress.devices(stress.read_netlists(comparator.SCHEMATICS), model, "xcorep",
-                                                stress.top_vectors(nets))
-            if device.path.startswith("xcorep.xcmp.")]
+    deck = (CASES / "comparator_stress_run.sp").read_text()
+    return [device for device in stress.instance_devices(deck, "xcorep") if device.path.startswith("xcorep.xcmp.")]
 
 
 def test_quiet_reset_reads_the_supply(tmp_path):

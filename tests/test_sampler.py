@@ -40,8 +40,7 @@ CORE_LINE = "Xcore vinp vinn topp topn sample clkc pd outp outn vdda 0 rumle_cor
 def write_stress(folder, spike_index):
     # every core net at 0 V with VDDA at 1.8 V, and one 2.5 V spike on a switch's cascode node
     (folder / sampler.DECK_FILE).write_text("sampler stand-in\n" + CORE_LINE)
-    nets, model = stress.find_instance(CORE_LINE, "xcore")
-    devices = stress.devices(stress.read_netlists(sampler.SCHEMATICS), model, "xcore", stress.top_vectors(nets))
+    devices = stress.instance_devices(CORE_LINE, "xcore")
     names = sorted({name for device in devices for name in device.vectors.values() if name != stress.GROUND})
     time = np.arange(0, 160e-6, 50e-9)
     columns = [np.where(np.arange(time.size) == spike_index, 2.5, 0.0) if name == "v(xcore.xswp.cascode)"

@@ -9,9 +9,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def block_devices():
-    subcircuits = stress.read_netlists([CASES / "stress_block.sp"])
-    nets, model = stress.find_instance((CASES / "stress_deck.sp").read_text(), "xdut")
-    return stress.devices(subcircuits, model, "xdut", stress.top_vectors(nets))
+    return stress.instance_devices((CASES / "stress_deck.sp").read_text(), "xdut", [CASES / "stress_block.sp"])
 
 
 def columns(**values):

@@ -1,9 +1,11 @@
 * INPUT PAIR AND TAIL SWITCH
 * A subcircuit of its own so that the testbench can bias an identical copy for .noise.
 .subckt rumle_comparator_pair INP INN DP DN TAIL EVAL VSSA
-* Narrow, so that its gm follows the slow EVAL edge rather than the corner (see CLOCK GATE).
-Xinp DP INP SRC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinn DN INN SRC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Narrow, so that its gm follows the slow EVAL edge rather than the corner (see CLOCK GATE). The
+* 1 um length lowers gm/I against the wiring that the layout adds to DP and DN. Each device is drawn
+* as two 0.42 um fingers of a cross-coupled quad.
+Xinp DP INP SRC VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xinn DN INN SRC VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xtail SRC EVAL TAIL VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop into the tail capacitor
 .ends rumle_comparator_pair
 
@@ -36,9 +38,11 @@ Xweak TAIL EVAL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=
 
 * LATCH
 * Short devices, because the channel charge of 0.5 to 0.7 um gates lifted the high latch node
-* above VDDA in reset. The pair's gain ahead of the latch keeps their offset small.
-Xlnp LN LP DP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xlnn LP LN DN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* above VDDA in reset. The pair's gain ahead of the latch keeps their offset small. The NMOS have a
+* low threshold, so that DP and DN fall less before the latch takes over, which ends the
+* integration sooner on the extracted core.
+Xlnp LN LP DP VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlnn LP LN DN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xlpp LN LP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 Xlpn LP LN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 

@@ -121,10 +121,14 @@ signoff/rumle.toml`` in CI.
        convert and sine benches and in the block runs that feed the model. Those
        rows stay pending on the layout until then.
      - Open. The core is drawn and its extraction is judged in
-       ``signoff/core.toml``, where the case came true: the extracted
-       comparator reads 0.257 LSB at tt against 0.419 on the schematic. The
-       converter's rows stay on the schematic core until the comparator layout
-       is compact enough, and the layout part on the pending list says so.
+       ``signoff/core.toml``, where the case came true with the first,
+       single-row layout (0.257 LSB at tt). The comparator is now drawn in two
+       mirrored bands, and its extraction meets comparator_noise at all three
+       corners (0.314 to 0.331 LSB). It still misses the 0.33 LSB floor of
+       comparator_window at slow_cold and fast_hot and reads 2.01 V of device
+       stress at fast_hot, so the converter's rows stay on the schematic core,
+       and the layout part on the pending list says so. The own row
+       layout_offset holds the extracted trip point within 1 mV, and
        ``make extracted`` runs the converter's benches on the extraction.
    * - C2
      - major

@@ -16,7 +16,7 @@ RUMLE is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 with the 1
 
 ## Results
 
-The core (both switches and the comparator) is drawn by a script and passes DRC and LVS. Its extraction is judged in `signoff/core.toml`, but the converter's rows still run on the core's schematic, because the extracted comparator reads 0.26 LSB of noise at tt, under the 0.3 LSB row (see the datasheet). Every figure below is from the schematic (transistors with junction areas, the controller RTL co-simulated in Icarus) unless the "from" column says extracted, in the run named in the last column. The model is not built yet.
+The core (both switches and the comparator) is drawn by a script, passes DRC and LVS, and its extraction meets the comparator noise row in `signoff/core.toml`. The converter's rows still run on the core's schematic, because the extracted comparator reads 0.314 LSB at slow_cold, under the 0.33 LSB window of the estimator budget, and 2.01 V of device stress at fast_hot (see the datasheet). Every figure below is from the schematic (transistors with junction areas, the controller RTL co-simulated in Icarus) unless the "from" column says extracted, in the run named in the last column. The model is not built yet.
 
 | row | limit | tt | slow_cold | fast_hot | from | run |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,8 @@ The core (both switches and the comparator) is drawn by a script and passes DRC 
 | sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.94 | 0.86 | 0.89 | schematic | sine bench |
 | comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.419 | 0.387 | 0.379 | schematic | comparator bench |
 | the same, own window of the estimator budget | 0.33 to 0.50 | 0.419 | 0.387 | 0.379 | schematic | comparator bench |
-| comparator noise of the extracted core (open) | 0.3 to 0.6 | 0.257 | 0.289 | 0.237 | extracted | comparator bench, core run |
+| comparator noise of the extracted core | 0.3 to 0.6 | 0.331 | 0.314 | 0.322 | extracted | comparator bench, core run |
+| trip point of the extracted core without mismatch (mV, own row) | -1 to 1 | -0.125 | -0.125 | -0.125 | extracted | offset bench, core run |
 | comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 8.9 | | | schematic | offset bench |
 | largest device voltage, switches (V, own row, open) | 1.95 | 2.06 | 2.06 | 2.13 | schematic | sampler bench |
 | largest device voltage, comparator (V, own row) | 1.95 | 1.86 | 1.78 | 1.94 | schematic | comparator bench |

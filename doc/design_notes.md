@@ -18,7 +18,7 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **The high latch node at 2.06 to 2.14 V in every reset.** Channel charge of the 0.5 to 0.7 um latch gates was the cause. The latch devices are now 0.15 um long, and the LP/LN reset PMOS 1.5 um wide.
 - **TAIL at -0.1 V and EVAL at -0.16 V in reset.** Channel charge of the weak path and the tail switch pulled TAIL below ground, which a 1 um discharge device stops. A longer EVAL pull-down did the same to EVAL, so it stays at 0.15 um.
 - **The bench's PD edge fell exactly on a CLKC rising edge.** Two pull-downs then reset EVAL at once. PD now rises in the middle of an evaluation, which also tests that PD forces a reset while CLKC asks for an evaluation.
-- **Output buffer nodes 74 mV below VSSA at ff, 1.9 V, -40 C (open).** The comparator's largest device voltage reads 1.974 V at that crossing against 1.95 V. Buffers 1.5 times wider gave 1.958 V and were not kept. The case is the own row comparator_stress_ff_cold.
+- **Output buffer nodes 74 mV below VSSA at ff, 1.9 V, -40 C (open).** The comparator's largest device voltage read 1.974 V at that crossing against 1.95 V. Buffers 1.5 times wider gave 1.958 V and were not kept. With the 0.84/1 um pair and low-threshold latch NMOS it reads 1.954 V. The case is the own row comparator_stress_ff_cold.
 - **Offset sigma rose to 8.8 mV.** The smaller input pair (1 x 0.55 um) and the short latch devices that the stress fixes need are the cause. Test mode no longer needs a bound on the offset, because the tester centres on it, and the own row comparator_offset holds sigma at 15 mV or less for the normal conversion range.
 
 ## Bootstrapped switch
@@ -47,14 +47,26 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **Latch stalled on the first extraction.** With the comparator before the weak tail path, 10 to 20 fF of wiring on DP, DN, LP and LN took more charge than the 100 fF tail held, and LP and LN stopped near 1.25 V. The weak tail path of the present comparator finishes the regeneration.
 - **Systematic offset from the channel order.** DP and DN first sat in neighbouring channel rows with different neighbours (11.20 and 11.75 fF), and both 0.1 LSB decisions failed on the extraction. They now run in the order DP LP LN DN between ground rows, with stubs of equal length, and differ by less than 0.05 fF (trip point 0.125 mV without mismatch).
 - **Sampler post failed on the extracted core.** signoff renames a probe of an inner net of the flat extraction from v(xcore.xswp.gate) to v(xcore.xswp_gate). The stress measurement now compares names in the flat form.
-- **Extracted comparator below the noise row (open).** The wiring of the single-row layout (about 10 fF on each integrating node against 3 fF of devices) lengthens the integration from 1.45 to 4.9 ns at tt, and the noise reads 0.289, 0.257 and 0.237 LSB at slow_cold, tt and fast_hot. Three layout versions read 0.247, 0.257 and 0.257 LSB at tt (narrower stubs and wider channel rows took DP from 11.2 to 9.8 fF only). Seventeen sizings against the extracted wiring were then run on the extraction, for example:
+- **Extracted comparator below the noise row with the single-row layout.** The wiring of the first layout, one row of devices under a shared channel, put about 10 fF on each integrating node against 3 fF of devices and lengthened the integration from 1.45 to 4.9 ns at tt. The noise read 0.289, 0.257 and 0.237 LSB at slow_cold, tt and fast_hot. Three versions of that layout read 0.247 to 0.257 LSB at tt, and seventeen sizings against its wiring were run on the extraction, for example:
   - a low-threshold input pair of the same size lowered the noise to 0.192 LSB at tt, because the pair current follows the EVAL ramp through the tail switch, so gm rose while gm/I did not fall
-  - a low-threshold latch NMOS moved it to 0.196 LSB, and a 1 um one raised the device stress to 1.955 V
   - a 1 um EVAL pull-up levelled the corners at 0.287, 0.286 and 0.264 LSB
   - a narrow, long low-threshold pair (0.84/2 um), a 6 um tail switch, a 2 um pull-up and an 11 x 11 um tail capacitor gave 0.262, 0.338 and 0.410 LSB, because a faster EVAL ramp separates the corners again
-  - a 4 um long pair left the positive decision unresolved at tt
 
-  None of them reached 0.3 LSB at all three corners, and every one took 26 to 34 ns to resolve 0.1 LSB at slow_cold. The extracted comparator also reads 2.04 V of device stress at fast_hot. Less wiring on DP, DN, LP and LN, from a compact comparator layout, is needed before the extracted core can replace the schematic in the converter's rows.
+  None of them reached 0.3 LSB at all three corners.
+- **Fix: the comparator in two bands.** The comparator now sits below the switch row in two bands that face their own channel, with supplies, the pair's gates and sources and the output buffers reached through the far side of each band. DP went from 9.8 to 5.1 fF, LP from 17 to 10.9 fF and EVAL from 33 to 20 fF (pex netlist of `signoff run signoff/core.toml`). A first version mirrored band D onto band U, which needs some devices flipped so that the two long drain stubs of the quad do not meet. Those flips left DP and DN 0.1 fF apart in their coupling to EVAL, and the 0.1 LSB decision failed (trip point 1.6 mV at tt).
+- **Mirror about the axis instead.** The two halves of the comparator are now mirror images about x = 0, with the quad in the two middle columns, the integrating and latch nodes between ground rows and stubs of equal reach for each pair. The first such version still missed the negative decision at slow_cold (trip point -0.375 mV). The pair's source track ran over the left output buffer only (BN to the source 0.49 fF, BP none), and the vertical supply strap sat at the right end. The source track is now drawn symmetric about the axis, both supply straps sit beyond the clock gate, and a 4 um gap keeps the clock gate away from the latch.
+- **The high latch node at 2.02 V on the extraction at fast_hot.** At the reset edge the high latch node floats while LP, DP and DN rise beside it. With LP and LN in neighbouring rows it was kicked 0.12 V above VDDA. The rows now run LP DP DN LN, and the output nodes moved two rows away from the buffer's inner nodes (BP to OUTP from 1.97 to 1.32 fF). The largest device voltage is 2.01 V there, still above 1.95 V.
+- **Sizing against the wiring of the two-band layout.** The extraction with the schematic's sizes read 0.295, 0.298 and 0.276 LSB at slow_cold, tt and fast_hot. Attempts, each on the extraction:
+  - 0.84/1 um input pair: 0.322 LSB at tt and 0.317 at fast_hot
+  - the same with low-threshold latch NMOS, which end the integration sooner: 0.314, 0.331 and 0.322 LSB, kept
+  - a 0.84/1.2 or 0.84/1.5 um pair: 0.302 LSB at slow_cold, or 175 ns to resolve 0.1 LSB at tt; a 0.84/2 um pair did not resolve it at all
+  - 0.5 um DP/DN reset devices, a 0.6 um EVAL pull-up, a 3 or 4 um tail switch or a 0.84/0.8 um pair: 0.302 to 0.316 LSB at slow_cold
+  - a 5 x 5 um tail capacitor: 0.291 LSB at tt
+  - the reset devices driven from a buffered EVAL or from a fast second NOR, so that they stop fighting the pair: 0.219 and 0.275 LSB at slow_cold, because the slow release of the resets is what keeps the corners together
+  - a low-threshold input pair: the 0.1 LSB decision failed at slow_cold
+  - 1.0 um LP/LN reset devices: 0.319 and 0.328 LSB at slow_cold and fast_hot, but 2.03 V of device stress; 2.5 um ones: 0.305 LSB at slow_cold
+
+  The extracted comparator now meets the locked noise row (0.3 to 0.6 LSB) at all three corners, but not the window of the estimator budget (0.33 LSB at slow_cold and fast_hot), and its device stress reads 2.01 V at fast_hot. The converter's rows therefore still simulate the schematic core, where the new sizes read 0.425 to 0.482 LSB and 1.94 V, and 0.529 LSB at the ss, 1.7 V, 125 C crossing (`make crossings`), above the window but inside the locked row.
 
 ## Controller co-simulation
 

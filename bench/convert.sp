@@ -40,6 +40,11 @@ Crail VDDD_SW 0 200p
 
 .include bench/rumle_controller.inc
 
+* SIMULATOR
+* The 5 ns step is also the maximum step, and trtol stays at the XSPICE default of 1. A 20 ns
+* maximum step, device bypass, and trtol of 2, 3 or 7 each moved codes.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

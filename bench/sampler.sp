@@ -45,8 +45,13 @@ Xprobe ronin ronout sample pd vdda 0 rumle_bootstrap
 * Gear integration to avoid the trapezoidal ringing that alternates on every other step.
 .option method=gear
 
+* Device bypass skips the gates and drivers of both DACs, which never switch here. KLU is not used,
+* because with it the run was still going after nine times as long.
+.option bypass=1
+
 * Every net of the core's devices, for the terminal voltages. The stress file is written with
 * the simulator's own time steps, which resolve the sub-nanosecond peaks at each switch edge.
+* Between the edges every saved net is held or follows the sine, so a 50 ns maximum step is enough.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -55,7 +60,7 @@ save v(vinp) v(vinn) v(sample) v(clkc) v(pd) v(outp) v(outn) v(vdda)
 save v(xcore.xswp.sampleb) v(xcore.xswp.track) v(xcore.xswp.nor1) v(xcore.xswp.hold) v(xcore.xswp.delay1) v(xcore.xswp.delayed) v(xcore.xswp.ground) v(xcore.xswp.nor2) v(xcore.xswp.top) v(xcore.xswp.bottom) v(xcore.xswp.gate) v(xcore.xswp.cascode) v(xcore.xswp.boost)
 save v(xcore.xswn.sampleb) v(xcore.xswn.track) v(xcore.xswn.nor1) v(xcore.xswn.hold) v(xcore.xswn.delay1) v(xcore.xswn.delayed) v(xcore.xswn.ground) v(xcore.xswn.nor2) v(xcore.xswn.top) v(xcore.xswn.bottom) v(xcore.xswn.gate) v(xcore.xswn.cascode) v(xcore.xswn.boost)
 save v(xcore.xcmp.gn) v(xcore.xcmp.eval) v(xcore.xcmp.rst) v(xcore.xcmp.dp) v(xcore.xcmp.dn) v(xcore.xcmp.tail) v(xcore.xcmp.ln) v(xcore.xcmp.lp) v(xcore.xcmp.bn) v(xcore.xcmp.bp) v(xcore.xcmp.xpair.src)
-tran 1n 157u 0 5n
+tran 1n 157u 0 50n
 wrdata sampler_held.txt v(topp) v(topn)
 wrdata sampler_ron.txt v(ronin) v(ronout) v(above)
 wrdata sampler_stress.txt v(topp) v(topn) v(vinp) v(vinn) v(sample) v(clkc) v(pd) v(outp) v(outn) v(vdda)

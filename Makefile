@@ -35,13 +35,21 @@ table:
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at the same time, each into its own log, which is printed once all are done.
 signoff: build
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*$$' signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: test signoff
 

@@ -20,19 +20,19 @@ The core (both switches and the comparator) is drawn by a script, passes DRC and
 
 | row | limit | tt | slow_cold | fast_hot | from | run |
 |---|---|---|---|---|---|---|
-| sampling error of the held sine (LSB rms) | 0.15 | 0.0031 | 0.0021 | 0.0038 | schematic | sampler bench |
-| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0039 | | | schematic | sampler bench |
-| DC inputs from the best-fit line (LSB) | 3 | 0.73 | 0.58 | 0.76 | schematic | convert bench |
-| first conversion after release (LSB) | 3 | 0.09 | 0.41 | 0.51 | schematic | convert bench |
-| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 1.13 | | | schematic | convert bench |
-| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.94 | 0.86 | 0.89 | schematic | sine bench |
-| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.419 | 0.387 | 0.379 | schematic | comparator bench |
-| the same, own window of the estimator budget | 0.33 to 0.50 | 0.419 | 0.387 | 0.379 | schematic | comparator bench |
+| sampling error of the held sine (LSB rms) | 0.15 | 0.0028 | 0.0021 | 0.0040 | schematic | sampler bench |
+| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0050 | | | schematic | sampler bench |
+| DC inputs from the best-fit line (LSB) | 3 | 0.33 | 0.58 | 0.49 | schematic | convert bench |
+| first conversion after release (LSB) | 3 | 0.09 | 0.41 | 0.49 | schematic | convert bench |
+| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 2.50 | | | schematic | convert bench |
+| sine from the best-fit sine, 32 conversions (LSB) | 3 | 1.49 | 0.86 | 0.78 | schematic | sine bench |
+| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.483 | 0.426 | 0.463 | schematic | comparator bench |
+| the same, own window of the estimator budget | 0.33 to 0.50 | 0.483 | 0.426 | 0.463 | schematic | comparator bench |
 | comparator noise of the extracted core | 0.3 to 0.6 | 0.331 | 0.314 | 0.322 | extracted | comparator bench, core run |
 | trip point of the extracted core without mismatch (mV, own row) | -1 to 1 | -0.125 | -0.125 | -0.125 | extracted | offset bench, core run |
-| comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 8.9 | | | schematic | offset bench |
+| comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 6.7 | | | schematic | offset bench |
 | largest device voltage, switches (V, own row, open) | 1.95 | 2.06 | 2.06 | 2.13 | schematic | sampler bench |
-| largest device voltage, comparator (V, own row) | 1.95 | 1.86 | 1.78 | 1.94 | schematic | comparator bench |
+| largest device voltage, comparator (V, own row) | 1.95 | 1.87 | 1.79 | 1.94 | schematic | comparator bench |
 | power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.002 | 0.002 | 0.043 | schematic | powerdown bench |
 | analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 3.43 | | | schematic | sine bench |
 | DAC settling error at the comparator edge, 45% duty (LSB, own row) | 0.1 | | 4.3e-5 | | schematic | settling bench |
@@ -53,7 +53,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 
 `make layout` draws the core into `build/gds/rumle_core.gds` (part of `make build`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make extracted` runs the converter's benches on the extracted core (`EXTRACTED_CORNER`, `EXTRACTED_BENCHES`), both outside CI. `make plots` redraws `doc/sine.png` from the last signoff run and needs matplotlib, which CI does not install.
 
-A whole `make check` took 43 minutes on 8 cores from a clean clone, most of it the three sine runs, which ran beside the other benches for 15 to 20 minutes each. On 2 cores it will take about three times as long.
+A whole `make check` took 36 minutes on 8 cores from a clean clone, with two other simulations running beside it, most of it the three sine runs of 17 to 25 minutes each. On 2 cores it will take about three times as long.
 
 ## Tools
 

@@ -37,11 +37,6 @@ Crail VDDD_SW 0 200p
 
 .include bench/rumle_controller.inc
 
-* SIMULATOR
-* The 5 ns step is also the maximum step, and trtol stays at the XSPICE default of 1. A 20 ns
-* maximum step, device bypass, and trtol of 2, 3 or 7 each moved codes in the convert bench.
-.option klu
-
 * ANALOG POWER
 * VDDA and the reference over 32 conversions, from the first sampling phase on
 * Measured in the control block, because linearize would run a netlist .meas again on its own plot.

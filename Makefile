@@ -1,6 +1,7 @@
 PYTHON    ?= python3
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_NAMES := $(basename $(notdir $(CONFIGS)))
 RTL       := rtl/rumle_ctrl.sv rtl/rumle_table.svh
 
 .PHONY: all build layout table test signoff check demo crossings extracted plots clean
@@ -41,13 +42,13 @@ signoff: build
 	@grep -v '^[[:space:]]*$$' signoff/pending
 	@mkdir -p build/logs
 	@status=0; pids=""; \
-	for config in $(CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	for name in $(CONFIG_NAMES); do \
+		signoff run signoff/$$name.toml > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		cat build/logs/$$(basename $$config .toml).log; \
+	for name in $(CONFIG_NAMES); do \
+		echo "== signoff run signoff/$$name.toml"; \
+		cat build/logs/$$name.log; \
 	done; \
 	exit $$status
 

@@ -4,7 +4,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG_NAMES := $(basename $(notdir $(CONFIGS)))
 RTL       := rtl/rumle_ctrl.sv rtl/rumle_table.svh
 
-.PHONY: all build layout table test signoff check demo crossings extracted plots clean
+.PHONY: all build layout table test signoff check demo crossings plots clean
 
 all: build
 
@@ -76,13 +76,6 @@ crossings: build
 		--out build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; \
 	exit $$status
-
-# The converter's benches on the extracted core, outside CI, one corner a run.
-EXTRACTED_CORNER  ?= tt
-EXTRACTED_BENCHES ?= sampler convert sine
-extracted: build
-	signoff sim -j 2 --samples 0 bench/extracted.toml $(EXTRACTED_BENCHES) --corner $(EXTRACTED_CORNER) \
-		--out build/extracted/$(EXTRACTED_CORNER)
 
 # Datasheet plots from the last signoff run; needs matplotlib, which CI does not install.
 plots:

@@ -5,7 +5,6 @@ RUMLE comparator testbench: decisions on 0.1 LSB, integration-phase noise, energ
 .param period=156.25n
 .param tstart=20n
 
-.include analog/rumle_core.sp
 .include analog/rumle_comparator.sp
 .include analog/rumle_srlatch.sp
 

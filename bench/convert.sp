@@ -3,7 +3,6 @@ RUMLE convert: power-down release, then six DC inputs with the first right after
 .param tclk=156.25n lsb=2.34375m trel=2u
 .param x1=-460.7 x2=-255.7 x3=-0.7 x4=0.3 x5=255.7 x6=460.7
 .include analog/rumle_analog.sp
-.include analog/rumle_core.sp
 
 * INPUTS
 * Each input is changed ten cycles before its conversion would start with the shortest reset

@@ -6,7 +6,6 @@ RUMLE comparator offset testbench: trip point of the core's comparator on a slow
 .param dstep=2m
 .param decisions=37
 
-.include analog/rumle_core.sp
 .include analog/rumle_srlatch.sp
 
 * SUPPLIES

@@ -1,6 +1,5 @@
 RUMLE sampler: core and both DACs in reset, 32 held samples of the 93.75 kHz sine
 .param vdd=1.8 vref=1.2 vcm=0.9
-.include analog/rumle_core.sp
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

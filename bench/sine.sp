@@ -2,7 +2,6 @@ RUMLE sine: 32 conversions of the 2.0 Vpp 93.75 kHz sine at 200 kS/s
 .param vdd=1.8 vref=1.2 vcm=0.9
 .param tclk=156.25n trel=1u
 .include analog/rumle_analog.sp
-.include analog/rumle_core.sp
 
 * INPUT SINE
 * 2.0 Vpp differential, 15 cycles in 32 conversion periods

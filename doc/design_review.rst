@@ -120,16 +120,14 @@ signoff/rumle.toml`` in CI.
      - Once the core is drawn, its extracted netlist is used in the comparator,
        convert and sine benches and in the block runs that feed the model. Those
        rows stay pending on the layout until then.
-     - Open. The core is drawn and its extraction is judged in
-       ``signoff/core.toml``, where the case came true with the first,
-       single-row layout (0.257 LSB at tt). The comparator is now drawn in two
-       mirrored bands, and its extraction meets comparator_noise at all three
-       corners (0.314 to 0.331 LSB). It still misses the 0.33 LSB floor of
-       comparator_window at slow_cold and fast_hot and reads 2.01 V of device
-       stress at fast_hot, so the converter's rows stay on the schematic core,
-       and the layout part on the pending list says so. The own row
-       layout_offset holds the extracted trip point within 1 mV, and
-       ``make extracted`` runs the converter's benches on the extraction.
+     - Covered in part. The core is drawn, and ``signoff/rumle.toml`` now
+       simulates its extraction in every bench that instantiates it (sampler,
+       comparator, offset, convert, sine, powerdown). The case came true: the
+       extracted comparator reads 0.314 to 0.331 LSB, inside comparator_noise
+       but under the 0.33 LSB floor of comparator_window at slow_cold and
+       fast_hot, and that row is on the pending list. The own row layout_offset
+       in ``signoff/core.toml`` holds the extracted trip point within 1 mV. The
+       model's block runs come with the model.
    * - C2
      - major
      - Code plus residue equals the sampled input whatever the comparator
@@ -168,7 +166,8 @@ is not built yet.
        limits the pair current and the fast corner integrates about as long as
        the slow one, and a weak tail path that finishes regeneration.
      - The own row comparator_window (0.33 to 0.50 LSB) at every corner,
-       beside comparator_noise, in signoff.
+       beside comparator_noise, in signoff. On the extracted core it misses
+       at slow_cold and fast_hot and is on the pending list.
    * - R12
      - major
      - Offset sigma of about 5.9 mV against a 15.5 LSB test search that must
@@ -186,8 +185,8 @@ is not built yet.
        from 2.19 to 2.25 V down to 2.05 to 2.12 V, which is still above the
        limit.
      - The own rows switch_stress, comparator_stress and
-       comparator_stress_ff_cold in signoff. switch_stress and
-       comparator_stress_ff_cold are on the pending list.
+       comparator_stress_ff_cold in signoff, on the extracted core. All three
+       are on the pending list (2.04, 2.01 and 2.02 V at worst).
    * - R14
      - major
      - The crossings run left out ff hot at low supply and the passives against

@@ -10,9 +10,9 @@ import numpy as np
 REPEATS = 16
 STEPS_PER_LSB = 16
 
-# Nominal comparator noise at the comparator (typical corner, comparator bench) and the top-plate
-# attenuation, which turns it into code LSB.
-SIGMA_COMPARATOR_LSB = 0.38
+# Nominal comparator noise at the comparator (comparator bench on the extracted core at the typical
+# corner, 0.331 LSB) and the top-plate attenuation, which turns it into code LSB.
+SIGMA_COMPARATOR_LSB = 0.33
 ALPHA = 0.97
 BOUND_LSB = 0.8
 

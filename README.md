@@ -51,7 +51,7 @@ make demo     # converts the sine at the typical corner and prints the codes and
 make check    # what CI runs: builds from source, runs pytest and signoff on every configuration
 ```
 
-`make layout` draws the core into `build/gds/rumle_core.gds` (part of `make build`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make extracted` runs the converter's benches on the extracted core (`EXTRACTED_CORNER`, `EXTRACTED_BENCHES`), both outside CI. `make plots` redraws `doc/sine.png` from the last signoff run and needs matplotlib, which CI does not install.
+`make layout` draws the core into `build/gds/rumle_core.gds` (part of `make build`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make plots` redraws `doc/sine.png` from the last signoff run and needs matplotlib, which CI does not install.
 
 A whole `make check` took 36 minutes on 8 cores from a clean clone, with two other simulations running beside it, most of it the three sine runs of 17 to 25 minutes each. On 2 cores it will take about three times as long.
 
@@ -66,7 +66,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang
 | `analog/` | one SPICE subcircuit per block, and the levels above (`rumle_core`, `rumle_analog`) |
 | `layout/` | the script that draws the core, and the one that renders its picture |
 | `rtl/` | the controller and its generated estimator table |
-| `bench/` | the ngspice testbenches, the co-simulation wrapper, and the configurations of the crossings and the extracted converter, which CI does not run |
+| `bench/` | the ngspice testbenches, the co-simulation wrapper, and the configuration of the crossings, which CI does not run |
 | `rumle/` | measurements, the table generator, the behavioural SAR and the netlist converter |
 | `signoff/` | the sign-off configurations (`rumle.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -68,6 +68,14 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
   The extracted comparator now meets the locked noise row (0.3 to 0.6 LSB) at all three corners, but not the window of the estimator budget (0.33 LSB at slow_cold and fast_hot), and its device stress reads 2.01 V at fast_hot. The converter's rows therefore still simulate the schematic core, where the new sizes read 0.425 to 0.482 LSB and 1.94 V, and 0.529 LSB at the ss, 1.7 V, 125 C crossing (`make crossings`), above the window but inside the locked row.
 
+- **Window and reset kick, further attempts on the extraction.** Removing extracted capacitors one group at a time showed where the integration is lengthened: without the DP/DN wiring the noise reads 0.373, 0.344 and 0.345 LSB at tt, slow_cold and fast_hot, without the LP/LN wiring 0.351 LSB at tt, and without the EVAL wiring 0.370, 0.307 and 0.404 LSB (the slow EVAL ramp is what holds slow_cold up). Each of the following was run on the extraction:
+  - an inner channel pitch of 1.0 or 1.3 um, or free rows between LP, DP, DN and LN: lower noise (0.323 to 0.327 LSB at tt), and the negative decision failed at slow_cold
+  - an LP-LN equaliser PMOS on EVAL in band D: the kick was gone (1.94 V at fast_hot), but its channel charge cost 0.012 to 0.022 LSB, and its fingers near the clock gate moved the trip point to -0.375 mV, which failed the decision at slow_cold. An NMOS equaliser on CLKC did the same and left the PD-forced reset unclamped (2.03 V)
+  - 0.8 or 0.5 um latch resets, 0.5 um resets on all four nodes, 1.0 um latch PMOS, 0.84 um latch NMOS, 1.0 um DP/DN resets, a 9 x 9 um tail capacitor: 0.310 to 0.326 LSB at slow_cold, and 2.04 to 2.06 V at fast_hot where the resets were narrow
+  - a long NMOS (0.42/8 um, gate on VDDA) under the EVAL pull-downs with all four resets at 0.5 um: 0.361, 0.326 and 0.351 LSB and 1.97 V at fast_hot, the best seen. It was not kept, because it still misses both rows, costs a column and 17% more energy, and holds EVAL only through the long device in power-down, where each CLKC edge pulls EVAL 62 mV below VSSA
+
+  The converter's rows now run on the extracted core, and comparator_window (0.314 and 0.322 LSB at slow_cold and fast_hot) and comparator_stress (2.01 V at fast_hot) stay open with these attempts.
+
 ## Controller co-simulation
 
 - **ngspice hung at the first step.** The d_cosim bridge to Icarus (ivlng, ngspice 45) maps a port wider than 32 bits wrongly: a 64-bit output word drove only two nodes, and a 59-bit one hung the run. The co-simulation wrapper splits the controller's pins into ports of 32 bits or fewer.

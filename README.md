@@ -16,29 +16,28 @@ RUMLE is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 with the 1
 
 ## Results
 
-The core (both switches and the comparator) is drawn by a script, passes DRC and LVS, and its extraction meets the comparator noise row in `signoff/core.toml`. The converter's rows still run on the core's schematic, because the extracted comparator reads 0.314 LSB at slow_cold, under the 0.33 LSB window of the estimator budget, and 2.01 V of device stress at fast_hot (see the datasheet). Every figure below is from the schematic (transistors with junction areas, the controller RTL co-simulated in Icarus) unless the "from" column says extracted, in the run named in the last column. The model is not built yet.
+The core (both switches and the comparator) is drawn by a script, passes DRC and LVS in `signoff/core.toml`, and every converter bench simulates its extraction. The DAC, SR latch and power cell are simulated from their schematics with junction areas, and the controller RTL is co-simulated in Icarus. The model is not built yet. Every figure below is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the trip point, which is from `signoff run signoff/core.toml` (the "core run").
 
-| row | limit | tt | slow_cold | fast_hot | from | run |
-|---|---|---|---|---|---|---|
-| sampling error of the held sine (LSB rms) | 0.15 | 0.0028 | 0.0021 | 0.0040 | schematic | sampler bench |
-| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0050 | | | schematic | sampler bench |
-| DC inputs from the best-fit line (LSB) | 3 | 0.33 | 0.58 | 0.49 | schematic | convert bench |
-| first conversion after release (LSB) | 3 | 0.09 | 0.41 | 0.49 | schematic | convert bench |
-| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 2.50 | | | schematic | convert bench |
-| sine from the best-fit sine, 32 conversions (LSB) | 3 | 1.49 | 0.86 | 0.78 | schematic | sine bench |
-| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.483 | 0.426 | 0.463 | schematic | comparator bench |
-| the same, own window of the estimator budget | 0.33 to 0.50 | 0.483 | 0.426 | 0.463 | schematic | comparator bench |
-| comparator noise of the extracted core | 0.3 to 0.6 | 0.331 | 0.314 | 0.322 | extracted | comparator bench, core run |
-| trip point of the extracted core without mismatch (mV, own row) | -1 to 1 | -0.125 | -0.125 | -0.125 | extracted | offset bench, core run |
-| comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 6.7 | | | schematic | offset bench |
-| largest device voltage, switches (V, own row, open) | 1.95 | 2.06 | 2.06 | 2.13 | schematic | sampler bench |
-| largest device voltage, comparator (V, own row) | 1.95 | 1.87 | 1.79 | 1.94 | schematic | comparator bench |
-| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.002 | 0.002 | 0.043 | schematic | powerdown bench |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 3.43 | | | schematic | sine bench |
-| DAC settling error at the comparator edge, 45% duty (LSB, own row) | 0.1 | | 4.3e-5 | | schematic | settling bench |
-| test-mode calibration, model SNDR, model agreement, logic bench, flow | | | | | | not built yet |
+| row | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| sampling error of the held sine (LSB rms) | 0.15 | 0.0063 | 0.0043 | 0.0039 | sampler bench |
+| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0073 | | | sampler bench |
+| DC inputs from the best-fit line (LSB) | 3 | 0.76 | 0.73 | 0.42 | convert bench |
+| first conversion after release (LSB) | 3 | 0.51 | 0.09 | 0.32 | convert bench |
+| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 1.15 | | | convert bench |
+| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.69 | 0.83 | 0.86 | sine bench |
+| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.331 | 0.314 | 0.322 | comparator bench |
+| the same, own window of the estimator budget (open) | 0.33 to 0.50 | 0.331 | 0.314 | 0.322 | comparator bench |
+| trip point without mismatch (mV, own row) | -1 to 1 | -0.125 | -0.125 | -0.125 | offset bench, core run |
+| comparator offset sigma, 8 samples at tt (mV, own row) | 15 | 9.5 | | | offset bench |
+| largest device voltage, switches (V, own row, open) | 1.95 | 1.99 | 1.94 | 2.04 | sampler bench |
+| largest device voltage, comparator (V, own row, open) | 1.95 | 1.91 | 1.82 | 2.01 | comparator bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.002 | 0.002 | 0.043 | powerdown bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 4.93 | | | sine bench |
+| DAC settling error at the comparator edge, 45% duty (LSB, own row) | 0.1 | | 4.3e-5 | | settling bench |
+| test-mode calibration, model SNDR, model agreement, logic bench, flow | | | | | not built yet |
 
-Each run is `signoff run signoff/rumle.toml` (the CI run), except the "core run", which is `signoff run signoff/core.toml`. Their benches are also run one at a time with `signoff sim signoff/rumle.toml BENCH --corner CORNER`. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C).
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C). Each bench also runs alone with `signoff sim signoff/rumle.toml BENCH --corner CORNER`.
 
 The full list of rows, with what is still open, is in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the figures behind each row, `doc/sine.png` shows the sine conversions of the first converter at the three corners (not redrawn since), and `doc/core_layout.png` shows the drawn core.
 
@@ -53,7 +52,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 
 `make layout` draws the core into `build/gds/rumle_core.gds` (part of `make build`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make plots` redraws `doc/sine.png` from the last signoff run and needs matplotlib, which CI does not install.
 
-A whole `make check` took 36 minutes on 8 cores from a clean clone, with two other simulations running beside it, most of it the three sine runs of 17 to 25 minutes each. On 2 cores it will take about three times as long.
+A whole `make check` took 37 minutes on 8 cores from a clean clone, against an aim of 30. signoff takes the rows in the order of the specification, so the three sine runs (about 24 minutes each beside the other runs) start only once the sampler and convert runs have taken the cores, about 10 minutes in. On 2 cores it will take about three times as long.
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 RUMLE converts a differential input of up to 2 VREF alpha peak-to-peak (about 2.36 Vpp at the typical corner) at 200 kS/s from a 6.4 MHz clock. Each conversion takes 32 clock cycles: six of sampling, ten decisions, and sixteen repeated comparisons of the residue. DOUT is a 14-bit word in 1/16 LSB, where 1 LSB is 2.34375 mV at the input.
 
-The core (both bootstrapped switches and the comparator) is drawn by `layout/rumle_core.py` and passes DRC and LVS in `signoff run signoff/core.toml`. Its extraction meets the comparator noise row there, but it is not yet used by the converter's rows, because the extracted comparator is still below the 0.33 LSB window of the estimator budget and above 1.95 V of device stress at fast_hot (see the notes). Every figure below is therefore from the schematic (transistor-level blocks with junction areas, the controller RTL co-simulated in Icarus through d_cosim) unless its line says "extracted". Since the core was drawn, its schematic carries no wire loads of its own, because LVS admits no ideal element. The real-number model is not built yet. The run that gave each figure is named beside it. A "sim" run is `signoff sim signoff/rumle.toml BENCH --corner ...`.
+The core (both bootstrapped switches and the comparator) is drawn by `layout/rumle_core.py`, passes DRC and LVS in `signoff run signoff/core.toml`, and is simulated as its extraction (devices and wiring capacitance) in every converter bench. The DAC, SR latch and power cell are not drawn and are simulated from their schematics with junction areas and estimated wire loads, and the controller RTL is co-simulated in Icarus through d_cosim. The real-number model is not built yet. The run that gave each figure is named beside it, and a "sim" run is `signoff sim signoff/rumle.toml BENCH --corner ...`.
 
 ## Pins
 
@@ -42,41 +42,32 @@ At PD release the controller rail comes up first, RSTN rises after the reset del
 
 ## Performance
 
+Every figure is from the extracted core.
+
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| gain, output LSB over input LSB (1/alpha) | 1.0143 | 1.0126 | 1.0156 | convert bench |
-| DC inputs from the best-fit line (LSB) | 0.33 | 0.58 | 0.49 | convert bench |
-| first conversion after release, from that line (LSB) | 0.09 | 0.41 | 0.49 | convert bench |
-| sine, largest error from the best-fit sine (LSB) | 1.49 | 0.86 | 0.78 | sine bench |
-| sine, rms error from the best-fit sine (LSB) | 0.56 | 0.44 | 0.56 | sine bench |
-| sampling error of the held sine (LSB rms) | 0.0028 | 0.0021 | 0.0040 | sampler bench |
+| gain, output LSB over input LSB (1/alpha) | 1.0158 | 1.0137 | 1.0211 | convert bench |
+| DC inputs from the best-fit line (LSB) | 0.76 | 0.73 | 0.42 | convert bench |
+| first conversion after release, from that line (LSB) | 0.51 | 0.09 | 0.32 | convert bench |
+| DC inputs, worst of 6 mismatch samples (LSB) | 1.15 | | | convert bench |
+| sine, largest error from the best-fit sine (LSB) | 0.69 | 0.83 | 0.86 | sine bench |
+| sine, rms error from the best-fit sine (LSB) | 0.44 | 0.50 | 0.46 | sine bench |
+| sampling error of the held sine (LSB rms) | 0.0063 | 0.0043 | 0.0039 | sampler bench |
+| the same, worst of 8 mismatch samples (LSB rms) | 0.0073 | | | sampler bench |
 | switch on-resistance over 0.3 to 1.5 V (ohm) | 103 to 113 | 95 to 106 | 116 to 127 | sampler bench |
-| largest device voltage in the core, sampler transient (V) | 2.06 | 2.06 | 2.13 | sampler bench (own row switch_stress, not met) |
-| comparator noise (LSB rms, estimate from .noise) | 0.483 | 0.426 | 0.463 | comparator bench |
-| comparator decision on 0.1 LSB (ns) | 3.4 | 4.9 | 4.3 | comparator bench |
-| comparator energy per decision, core's VDDA (fJ) | 160 | 119 | 395 | comparator bench |
-| largest device voltage in the comparator (V) | 1.87 | 1.79 | 1.94 | comparator bench |
-| comparator offset, nominal (mV) | 0.125 | | | offset bench, sim (0.25 mV steps) |
-| comparator offset sigma, 8 mismatch samples (mV) | 6.7 | | | offset bench |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 3.43 | 3.67 | 4.28 | sine bench |
+| largest device voltage in the core, sampler transient (V) | 1.99 | 1.94 | 2.04 | sampler bench (own row switch_stress, not met) |
+| comparator noise (LSB rms, estimate from .noise) | 0.331 | 0.314 | 0.322 | comparator bench (own row comparator_window not met at slow_cold and fast_hot) |
+| comparator decision on 0.1 LSB (ns) | 13.9 | 20.6 | 15.1 | comparator bench |
+| comparator energy per decision, core's VDDA (fJ) | 426 | 312 | 886 | comparator bench |
+| largest device voltage in the comparator (V) | 1.91 | 1.82 | 2.01 | comparator bench (own row comparator_stress, not met at fast_hot) |
+| comparator trip point without mismatch (mV) | -0.125 | -0.125 | -0.125 | offset bench, core run (own row layout_offset) |
+| comparator offset sigma, 8 mismatch samples (mV) | 9.5 | | | offset bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 4.93 | 4.82 | 6.83 | sine bench |
 | power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.043 | powerdown bench |
 
-Every figure of this table is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the line marked sim. The offset samples at tt read -17.9, 0.9, -7.1, 3.6, 0.4, -0.1, -4.9 and -2.6 mV (mean -3.5 mV).
+Every figure of this table is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the trip point, which is from `signoff run signoff/core.toml` (the "core run"). The offset samples at tt read 4.6, -9.1, -1.1, -11.6, 8.1, 13.6, -11.4 and -5.1 mV (mean -1.5 mV). At ff, 1.9 V and -40 C the comparator reads 0.290 LSB of noise and 2.02 V of device stress (comparator bench, own rows comparator_noise_ff_cold and comparator_stress_ff_cold, both open).
 
-### Extracted core
-
-| figure | tt | slow_cold | fast_hot | run |
-|---|---|---|---|---|
-| comparator noise (LSB rms, estimate from .noise) | 0.331 | 0.314 | 0.322 | comparator bench, `signoff run signoff/core.toml` |
-| comparator decision on 0.1 LSB (ns) | 13.9 | 20.6 | 15.1 | comparator bench, the same |
-| largest device voltage in the comparator (V) | 1.91 | 1.82 | 2.01 | comparator bench, the same |
-| trip point without mismatch (mV) | -0.125 | -0.125 | -0.125 | offset bench, the same (own row layout_offset) |
-| sampling error of the held sine (LSB rms) | 0.0061 | | | `make extracted` (sampler) |
-| largest device voltage in the core, sampler transient (V) | 1.99 | | | `make extracted` (sampler) |
-| DC inputs from the best-fit line (LSB) | 0.76 | | | `make extracted` (convert) |
-| first conversion after release, from that line (LSB) | 0.51 | | | `make extracted` (convert) |
-| sine, largest error from the best-fit sine (LSB) | 0.78 | | | `make extracted` (sine) |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 4.93 | | | `make extracted` (sine) |
+### Core layout
 
 The core measures 281.9 x 67.1 um (18913 um2) and adds 581 fF of wiring in all. TOPP and TOPN carry 22 fF each, the integrating nodes DP and DN 5.1 fF each, the latch nodes 11 fF each and EVAL 20 fF (pex netlist of the core run).
 
@@ -86,23 +77,23 @@ The switches sit in one row under a shared channel, mirrored about the core's ax
 
 ## Notes
 
-- The residue estimate is read from a 17-entry table generated by `rumle/table.py` for 0.38 LSB of comparator noise at the comparator (0.39 code LSB with alpha 0.97), bounded to 0.8 LSB. The comparator now reads 0.48 LSB at tt on the schematic and 0.33 LSB on the extraction. The table is regenerated once the extracted comparator is final. Transistor runs are noise-free, so every count is 0 or 16 and the estimate sits at plus or minus 0.8 LSB. That is the main part of the DC and sine errors above.
+- The residue estimate is read from a 17-entry table generated by `rumle/table.py` for 0.33 LSB of comparator noise at the comparator (0.34 code LSB with alpha 0.97), the extracted comparator's figure at tt, bounded to 0.8 LSB. Transistor runs are noise-free, yet the sixteen repeats of a residue that lies close to the threshold do not all agree, so the inner entries of the table are read as well. The cause is not traced yet. Regenerating the table from 0.38 to 0.33 LSB moved the sine's largest error at tt from 0.78 to 0.69 LSB (sine bench, a sim before and the CI run after) and left the nominal DC figures unchanged.
 - The gain is 1/alpha: the top plate is attenuated by its parasitics, so the DAC steps are alpha times their nominal size and a code LSB at the input is alpha times 2.34375 mV.
 - DAC settling at slow_cold with 45% clock duty: the C8 halves stepping down and up leave 4.3e-5 and 2.0e-6 LSB on the top plates at the comparator's clock edge (settling bench, sim at slow_cold).
 - The device voltage figures take VDS, VGS to either diffusion and the body junction, which the kit bounds at 1.95 V for its 1.8 V devices. Gate to body is left out, because a bootstrapped NMOS switch carries about 3 V there by design.
-- The extracted comparator meets the noise row (0.3 to 0.6 LSB) at all three corners but not the 0.33 LSB floor of the window at slow_cold and fast_hot. Its wiring (5 fF on each integrating node against about 3 fF of devices, 20 fF on EVAL) lengthens the integration from 1.5 to 3.6 ns at tt, which lowers the noise. The 1 um long input pair and the low-threshold latch NMOS were sized against that wiring. The comparator's largest device voltage on the extraction is 2.01 V at fast_hot, where the high latch node is kicked above VDDA at the reset edge.
+- The extracted comparator meets the locked noise row (0.3 to 0.6 LSB) at all three corners but not the 0.33 LSB floor of the window at slow_cold and fast_hot. Its wiring (5 fF on each integrating node against about 3 fF of devices, 11 fF on each latch node, 20 fF on EVAL) lengthens the integration from 1.5 to 3.6 ns at tt, which lowers the noise. The schematic read 0.43 to 0.48 LSB. The comparator's largest device voltage is 2.01 V at fast_hot, where the high latch node is kicked above VDDA at the reset edge. The attempts on both are in the design notes.
 - The comparator's offset is not trimmed. Test mode does not need a bound on it, because the tester centres the test input on the offset that it measures. The own row comparator_offset holds sigma at 15 mV or less, which keeps six sigma inside the 94 mV between the largest DC test input and the end of the code range.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no locked corner covers, from `bench/crossings.toml`, outside CI. The table below is from one run of that target on the schematic blocks of this datasheet, after the last comparator change. It was not run on the extracted core.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no locked corner covers, from `bench/crossings.toml`, outside CI, with the extracted core. The table below is from one run of that target on this design.
 
-| crossing | process, supply, temperature, R and C | switch stress (V) | sampling (LSB rms) | Ron (ohm) | noise (LSB) | decision (ns) | offset (mV) | settling (LSB) | reset delay (ns) |
+| crossing | process, supply, temperature, R and C | switch stress (V) | sampling (LSB rms) | Ron (ohm) | noise (LSB) | decision (ns) | trip point (mV) | settling (LSB) | reset delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss, 1.7 V, 125 C | 1.971 | 0.0018 | 163 to 187 | 0.529 | 4.3 | 0.125 | 4.3e-5 | 736 |
-| ff_hot_low | ff, 1.7 V, 125 C | 1.917 | 0.0022 | 127 to 141 | 0.483 | 3.9 | 0.125 | 4.3e-5 | 514 |
-| ff_cold | ff, 1.9 V, -40 C | 2.197 | 0.0031 | 72 to 76 | 0.419 | 3.0 | 0.125 | 4.3e-5 | 348 |
-| ss_cold_rc_low | ss, 1.7 V, -40 C, R and C low | 2.046 | 0.0048 | 98 to 111 | 0.425 | 5.4 | 0.125 | 8.5e-5 | 633 |
-| ff_hot_rc_high | ff, 1.9 V, 125 C, R and C high | 2.124 | 0.0014 | 113 to 123 | 0.464 | 3.8 | 0.125 | 4.3e-5 | 431 |
+| ss_hot | ss, 1.7 V, 125 C | 1.860 | 0.0056 | 163 to 187 | 0.360 | 18.1 | -0.125 | 4.3e-5 | 736 |
+| ff_hot_low | ff, 1.7 V, 125 C | 1.840 | 0.0056 | 127 to 141 | 0.335 | 14.6 | -0.125 | 4.3e-5 | 514 |
+| ff_cold | ff, 1.9 V, -40 C | 2.106 | 0.0037 | 72 to 76 | 0.292 | 10.9 | -0.125 | 4.3e-5 | 348 |
+| ss_cold_rc_low | ss, 1.7 V, -40 C, R and C low | 1.935 | 0.0067 | 98 to 111 | 0.314 | 20.9 | -0.125 | 8.5e-5 | 633 |
+| ff_hot_rc_high | ff, 1.9 V, 125 C, R and C high | 2.044 | 0.0036 | 113 to 123 | 0.327 | 14.4 | -0.125 | 4.3e-5 | 431 |
 
-The comparator noise stays inside the locked 0.3 to 0.6 LSB at every crossing and inside the 0.33 to 0.50 LSB window at both passives crossings. At ss, 1.7 V, 125 C it reads 0.529 LSB, above the window, which the locked corners do not judge. The switch's device stress misses 1.95 V at four crossings, as it does at the locked corners.
+The extracted comparator's noise lies inside the locked 0.3 to 0.6 LSB at four crossings and reads 0.292 LSB at ff, 1.9 V, -40 C, which the own row comparator_noise_ff_cold holds open. It misses the 0.33 LSB floor of the window at both passives crossings (0.314 and 0.327 LSB) and at ff, 1.9 V, -40 C, as it does at slow_cold and fast_hot. The switch's device stress misses 1.95 V at two crossings (2.106 and 2.044 V) and meets it at the other three.

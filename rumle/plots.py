@@ -37,7 +37,7 @@ def sine_plot(run, corners, out):
     bottom.set_ylabel("error (LSB)")
     bottom.set_xlabel("sampling instant (us)")
     top.legend(fontsize=8)
-    top.set_title("32 conversions of the 2.0 Vpp 93.75 kHz sine, schematic")
+    top.set_title("32 conversions of the 2.0 Vpp 93.75 kHz sine, extracted core")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

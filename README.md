@@ -39,7 +39,7 @@ The core (both switches and the comparator) is drawn by a script, passes DRC and
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C). Each bench also runs alone with `signoff sim signoff/rumle.toml BENCH --corner CORNER`.
 
-The full list of rows, with what is still open, is in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the figures behind each row, `doc/sine.png` shows the sine conversions of the first converter at the three corners (not redrawn since), and `doc/core_layout.png` shows the drawn core.
+The full list of rows, with what is still open, is in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the figures behind each row, `doc/sine.png` shows the sine conversions of the clean-clone CI run at the three corners, and `doc/core_layout.png` shows the drawn core.
 
 ![sine](doc/sine.png)
 

@@ -65,7 +65,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang
 | `analog/` | one SPICE subcircuit per block, and the levels above (`rumle_core`, `rumle_analog`) |
 | `layout/` | the script that draws the core, and the one that renders its picture |
 | `rtl/` | the controller and its generated estimator table |
-| `bench/` | the ngspice testbenches, the co-simulation wrapper, and the configuration of the crossings, which CI does not run |
+| `bench/` | the ngspice testbenches, the co-simulation wrapper, the block list that the converter and the crossings share, and the configuration of the crossings, which CI does not run |
 | `rumle/` | measurements, the table generator, the behavioural SAR and the netlist converter |
 | `signoff/` | the sign-off configurations (`rumle.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

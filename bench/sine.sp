@@ -18,6 +18,13 @@ Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vdd}
 Vref VREF 0 {vref}
 
+* MODE
+* normal conversions
+Vtesten TEST_EN 0 0
+Vcapsel2 CAP_SEL2 0 0
+Vcapsel1 CAP_SEL1 0 0
+Vcapsel0 CAP_SEL0 0 0
+
 * CLOCK
 * 6.4 MHz, 0.2 ns edges, 50% duty
 Vclk CLK 0 pulse(0 {vdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})

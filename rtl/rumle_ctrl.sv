@@ -21,11 +21,13 @@ module rumle_ctrl (
     output logic [13:0] dout,
     output logic        drdy,
     output logic        ovr,
-    output logic        tph
+    output logic        tph            // side of a test result, 1 = N
 );
 
     localparam int CYCLES = 32;
     localparam int FIRST  = 6;         // first decision cycle
+    localparam int SWAP   = 7;         // test mode: the plates swap at the edge that starts this cycle
+    localparam int SEARCH = 11;        // test mode: first of the five search decisions
     localparam int REPEAT = 16;        // first repeat cycle
 
     // RESET SYNCHRONISER
@@ -40,27 +42,42 @@ module rumle_ctrl (
 
     // SEQUENCE
     logic [4:0] cycle;
-    logic       converting;            // decisions and repeats, cycles 6 to 31
+    logic       converting;            // switch open, cycles 6 to 31
+    logic       comparing;             // comparator clocked, from cycle 6, or 11 in test mode
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             cycle      <= '0;
             converting <= 1'b0;
+            comparing  <= 1'b0;
         end else begin
             cycle      <= cycle + 5'd1;
             converting <= (cycle >= FIRST - 1) && (cycle != CYCLES - 1);
+            comparing  <= (cycle >= (test_en ? SEARCH : FIRST) - 1) && (cycle != CYCLES - 1);
         end
 
     assign sample = !converting;
 
-    // The comparator evaluates while clkc is low, so it follows the clock only in the conversion cycles.
-    assign clkc = clk | !converting;
+    // The comparator evaluates while clkc is low, so it follows the clock only in the comparison cycles.
+    assign clkc = clk | !comparing;
 
     // The decision of a low phase is registered at the rising edge that ends its cycle.
     logic decide, repeat_step;
 
-    assign decide      = converting && (cycle < REPEAT);
-    assign repeat_step = converting && (cycle >= REPEAT) && (cycle != CYCLES - 1);
+    assign decide      = comparing && (cycle < REPEAT);
+    assign repeat_step = comparing && (cycle >= REPEAT) && (cycle != CYCLES - 1);
+
+    // TEST PATTERN
+    // Side under test: the selected cap samples VREF on both halves and the lower caps and the dummy
+    // sample 0, then the two groups swap. CAP_SEL 5 to 7 select no cap, so both sides stay in reset.
+    logic       side;                  // side under test, 0 = P
+    logic       next_side, load_side;
+    logic [9:0] selected, lower;
+
+    assign selected  = (test_en && cap_sel <= 3'd4) ? 10'b1 << (4'd8 - 4'(cap_sel)) : '0;
+    assign lower     = selected != '0 ? (selected - 10'd1) | 10'b10_0000_0000 : '0;
+    assign next_side = test_en && !side;
+    assign load_side = cycle == CYCLES - 1 ? next_side : side;
 
     // SAR REGISTER AND DAC
     logic [9:0] code;
@@ -73,15 +90,38 @@ module rumle_ctrl (
         if (!run) begin
             code <= '0;
             ones <= '0;
+            side <= 1'b0;
             ap   <= '1;
             bp   <= '0;
             an   <= '1;
             bn   <= '0;
-        end else if (cycle == CYCLES - 1) begin
-            ap <= '1;
-            bp <= '0;
-            an <= '1;
-            bn <= '0;
+        end else if (cycle == CYCLES - 1 || cycle == 5'd0) begin
+            // Sampling state for the conversion that samples next. It is loaded again at the end of
+            // cycle 0 because the first conversion after reset starts from the reset state.
+            side <= load_side;
+            ap   <= load_side ? '1 : ~lower;
+            bp   <= load_side ? '0 : selected;
+            an   <= load_side ? ~lower : '1;
+            bn   <= load_side ? selected : '0;
+        end else if (test_en && cycle == SWAP - 1) begin
+            if (side) begin
+                an <= ~selected;
+                bn <= lower;
+            end else begin
+                ap <= ~selected;
+                bp <= lower;
+            end
+        end else if (decide && test_en) begin
+            // search on single halves of C4 to C0 of the other side, 8 LSB down to 0.5 LSB
+            code[bit_index] <= q;
+            if (side) begin
+                if (q) ap[bit_index] <= 1'b0;
+                else   bp[bit_index] <= 1'b1;
+            end else begin
+                if (q) bn[bit_index] <= 1'b1;
+                else   an[bit_index] <= 1'b0;
+            end
+            ones <= '0;
         end else if (decide) begin
             code[bit_index] <= q;
             if (bit_index != 0) begin
@@ -117,8 +157,8 @@ module rumle_ctrl (
     end
 
     // OUTPUT SUM
-    logic signed [16:0] total, base, error_sum;
-    logic               clipped, saturated;
+    logic signed [16:0] total, base, error_sum, test_total;
+    logic               clipped, saturated, test_saturated;
 
     assign base      = 17'sd8 + $signed({3'b000, code, 4'b0000}) - {{11{estimate[5]}}, estimate};
     assign error_sum = (code[9] ? {{9{err9[7]}}, err9} : 17'sd0)
@@ -131,20 +171,29 @@ module rumle_ctrl (
     assign clipped   = (total < 0) || (total > 17'sd16383);
     assign saturated = (code == 10'd0 && count == 5'd0) || (code == 10'd1023 && count == 5'd16);
 
+    // Test mode: the top-plate difference after the swap, 16 L - T(n) with L from -15.5 to 15.5 LSB,
+    // as a signed word. The search saturates at either end when every repeat agrees with it.
+    assign test_total     = $signed({8'b0, code[4:0], 4'b0000}) - 17'sd248 - {{11{estimate[5]}}, estimate};
+    assign test_saturated = (code[4:0] == 5'd0 && count == 5'd0) || (code[4:0] == 5'd31 && count == 5'd16);
+
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             dout <= '0;
             drdy <= 1'b0;
             ovr  <= 1'b0;
+            tph  <= 1'b0;
         end else if (cycle == CYCLES - 1) begin
-            dout <= total < 0 ? 14'd0 : clipped ? 14'd16383 : total[13:0];
+            if (test_en) begin
+                dout <= test_total[13:0];
+                ovr  <= test_saturated;
+            end else begin
+                dout <= total < 0 ? 14'd0 : clipped ? 14'd16383 : total[13:0];
+                ovr  <= clipped || saturated;
+            end
             drdy <= 1'b1;
-            ovr  <= clipped || saturated;
+            tph  <= test_en && side;
         end else begin
             drdy <= 1'b0;
         end
-
-    // Test mode is not built yet: the phase flag stays low.
-    assign tph = 1'b0;
 
 endmodule

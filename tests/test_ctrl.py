@@ -13,7 +13,7 @@ def run_bench(tmp_path, vectors):
     subprocess.run(["iverilog", "-g2012", "-I", ROOT / "rtl", "-o", program, ROOT / "tests/cases/ctrl_tb.sv", ROOT / "rtl/rumle_ctrl.sv"],
                    check=True)
     done = subprocess.run(["vvp", "-n", program, f"+vectors={vectors}"], capture_output=True, text=True, timeout=300)
-    return done.returncode, [line.split() for line in done.stdout.splitlines() if line.startswith(("forced", "analog"))], done.stdout
+    return done.returncode, [line.split() for line in done.stdout.splitlines() if line.startswith(("forced", "analog", "test"))], done.stdout
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +24,8 @@ def results(tmp_path_factory):
 
 
 def test_every_vector_ran(results):
-    vectors = [line for line in (ROOT / "tests/cases/ctrl_vectors.txt").read_text().splitlines() if line.strip()]
-    assert len(results) == len(vectors)
+    vectors = [line.split() for line in (ROOT / "tests/cases/ctrl_vectors.txt").read_text().splitlines() if line.strip()]
+    assert len(results) == sum(2 if vector[0] == "2" else 1 for vector in vectors)
 
 
 def test_output_sum_and_overflow(results):
@@ -63,3 +63,96 @@ def test_garbled_vectors_fail(tmp_path):
 def test_missing_vectors_fail(tmp_path):
     code, _, _ = run_bench(tmp_path, tmp_path / "absent.txt")
     assert code != 0
+
+
+# TEST MODE
+
+UNITS = [2 ** index for index in range(9)] + [1]      # half weights of C0 to C8 and the dummy
+
+
+def swap_charge(cap_sel, error_units):
+    """Top-plate difference in LSB that the swap of a P-side and an N-side test leaves, with the
+    planted error on each half of C8 of the P side."""
+    if cap_sel > 4:
+        return 0.0, 0.0
+    k = 8 - cap_sel
+    halves_p = UNITS[:]
+    halves_p[8] += error_units
+    lower_p = 2 * (sum(halves_p[:k]) + halves_p[9])
+    lower_n = 2 * (sum(UNITS[:k]) + UNITS[9])
+    total_p, total_n = 2 * sum(halves_p), 2 * sum(UNITS)
+    return 512 * (lower_p - 2 * halves_p[k]) / total_p, -512 * (lower_n - 2 * UNITS[k]) / total_n
+
+
+def search_scale(line):
+    # An N-side test searches on the P side, whose steps shrink with its planted error.
+    error_units = int(line[3])
+    return 1024 / (1024 + 2 * error_units) if line[4] == "1" else 1.0
+
+
+def moved(line):
+    return (int(line[7]) - 15.5) * search_scale(line) + float(line[9])
+
+
+def signed(word):
+    return word - (1 << 14) if word >= 1 << 13 else word
+
+
+@pytest.fixture(scope="module")
+def pairs(results):
+    tests = [line for line in results if line[0] == "test"]
+    assert len(tests) % 2 == 0
+    return [(tests[index], tests[index + 1]) for index in range(0, len(tests), 2)]
+
+
+def test_pairs_alternate_sides(pairs):
+    assert len(pairs) == 9
+    assert all(first[4] == "0" and second[4] == "1" for first, second in pairs)
+
+
+def test_word_is_search_level_minus_estimate(pairs):
+    entries = table.table(table.SIGMA_COMPARATOR_LSB / table.ALPHA, table.BOUND_LSB)
+    for pair in pairs:
+        for line in pair:
+            dout, search, ones = int(line[5]), int(line[7]), int(line[8])
+            assert signed(dout) == 16 * search - 248 - entries[ones], line
+
+
+def test_search_follows_the_swapped_charge(pairs):
+    # the search level plus what is left on the top plates is the input plus the test charge
+    for first, second in pairs:
+        cap_sel, vin, error_units = int(first[1]), float(first[2]), int(first[3])
+        if abs(vin) > 16:
+            continue
+        charge_p, charge_n = swap_charge(cap_sel, error_units)
+        for line, charge in ((first, charge_p), (second, charge_n)):
+            assert abs(float(line[9])) <= 0.5 + 1e-6, line
+            assert moved(line) == pytest.approx(vin + charge, abs=1e-4), line
+            assert line[6] == "0"
+
+
+def test_pair_reads_twice_the_error_word(pairs):
+    # +2 units on each half of C8 of the P side is +1 LSB on ERR9 (R21), read as 2 LSB by the C8 pair
+    # and cancelled in the C7 pair by C7's own share
+    readings = {}
+    for first, second in pairs:
+        key = (int(first[1]), float(first[2]), int(first[3]))
+        readings[key] = moved(second) - moved(first)
+    assert readings[(0, -0.4, 2)] == pytest.approx(2 * 1024 / 1028, abs=1e-4)
+    assert readings[(0, 5.2, -3)] == pytest.approx(-3 * 1024 / 1018, abs=1e-4)
+    assert readings[(1, 0.3, 2)] == pytest.approx(0.0, abs=1e-4)
+    assert readings[(0, 0.3, 0)] == pytest.approx(0.0, abs=1e-4)
+    assert readings[(5, 2.6, 0)] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_saturated_search_is_flagged(pairs):
+    for first, second in pairs:
+        vin = float(first[2])
+        expected = "1" if abs(vin) > 16 else "0"
+        assert first[6] == expected and second[6] == expected, (first, second)
+
+
+def test_normal_mode_after_test_mode(results):
+    last = results[-1]
+    assert last[0] == "analog" and float(last[1]) == -255.7
+    assert int(last[2]) / 16 - 512 == pytest.approx(-255.7, abs=0.85)

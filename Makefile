@@ -4,16 +4,21 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG_NAMES := $(basename $(notdir $(CONFIGS)))
 RTL       := rtl/rumle_ctrl.sv rtl/rumle_table.svh
 
-.PHONY: all build layout table test signoff check demo crossings plots clean
+.PHONY: all build layout table test signoff check demo crossings records plots clean
 
 all: build
 
 # BUILD
-build: build/rtl/rumle_cosim.vvp build/rtl/rumle_ctrl_gates.sp layout
+build: build/rtl/rumle_cosim.vvp build/rtl/rumle_ctrl_gates.sp build/model/rumle_model.vvp layout
 
 build/rtl/rumle_cosim.vvp: bench/rumle_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -I rtl -o $@ bench/rumle_cosim.sv rtl/rumle_ctrl.sv
+
+# The real-number model of the analog half around the same controller RTL.
+build/model/rumle_model.vvp: model/rumle_analog_model.sv model/rumle_model.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -I rtl -o $@ model/rumle_analog_model.sv model/rumle_model.sv rtl/rumle_ctrl.sv
 
 build/rtl/rumle_ctrl_gates.v: scripts/synth_ctrl.tcl $(RTL)
 	mkdir -p $(@D)
@@ -75,6 +80,24 @@ crossings: build
 	$(PYTHON) -m rumle.crossings build/crossings --corners $(CROSSINGS) --benches $(CROSSING_BENCHES) \
 		--out build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; \
+	exit $$status
+
+# Recorded model runs of the design review's cases, outside CI, one at a time with RECORD_JOBS model
+# processes each. The tables are printed even when a run fails, and then the target fails.
+RECORDS     := noise_030 noise_040 noise_052 noise_060 offset_4sigma test_input_21
+RECORD_JOBS ?= 4
+RECORD_DIR  ?= build/records
+
+records: build
+	rm -rf $(RECORD_DIR)
+	mkdir -p $(RECORD_DIR)
+	@status=0; \
+	for bench in $(RECORDS); do \
+		echo "== $$bench"; \
+		signoff sim -j 1 -D jobs=$(RECORD_JOBS) bench/records.toml $$bench --out $(RECORD_DIR)/$$bench \
+			> $(RECORD_DIR)/$$bench.log 2>&1 || status=1; \
+		cat $(RECORD_DIR)/$$bench/spec/table.md || status=1; \
+	done; \
 	exit $$status
 
 # Datasheet plots from the last signoff run; needs matplotlib, which CI does not install.

@@ -1,0 +1,738 @@
+"""Real-number model of RUMLE: block runs at the corner, the model in Icarus, and its command bench."""
+
+import argparse
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import LSB, SINE_FREQUENCY, comparator, fit, spectrum, tester, waves
+from .noise import read_figure
+
+ROOT = Path(__file__).parents[1]
+PROGRAM = ROOT / "build" / "model" / "rumle_model.vvp"
+SOURCES = [ROOT / "model" / "rumle_analog_model.sv", ROOT / "model" / "rumle_model.sv", ROOT / "rtl" / "rumle_ctrl.sv"]
+
+CLOCK = 156.25e-9
+SAMPLE_RATE = 1 / (32 * CLOCK)
+KELVIN = 273.15
+
+# Every parameter that the model reads, in SI units.
+PARAMETERS = {
+    "noise_v": "comparator input-referred rms noise on every comparison; 0 turns it and kT/C off",
+    "offset_sigma_v": "sigma of the comparator offset drawn for each die",
+    "offset_v": "comparator offset added to the drawn one",
+    "mismatch": "relative sigma of every unit capacitor",
+    "c_unit_f": "unit capacitor",
+    "c_top_f": "top-plate capacitance of one side beside its array, the open switch's coupling included",
+    "c_feed_f": "coupling from a side's input to its top plate through the open switch",
+    "vref": "DAC reference",
+    "temp_k": "temperature of kT/C",
+    "a2": "second-order term of the held differential sample, 1/V",
+    "a3": "third-order term of the held differential sample, 1/V^2",
+    "memory_v": "shift of the comparator trip point toward its last decision",
+}
+# Optional: vcm, the input common mode (0.9 V unless given), and extra_units_SIDE INDEX (for
+# example extra_units_p8 = 4), units planted on one cap of one side, split over its two halves.
+
+# The specification's unit-capacitor sigma.
+MISMATCH = 0.03
+
+# Comparator offset sigma of the comparator_offset row: the offset bench over its 8 mismatch samples
+# at tt on the extracted core, 9.5 mV in the clean-clone CI run. It is the one parameter that no block
+# run of this bench gives, because a mismatch run takes a bench of its own.
+OFFSET_SIGMA_V = 9.5e-3
+
+SEEDS = 20
+JOBS = 4
+CONVERSIONS = 1024
+TEST_AMPLITUDE_LSB = 1.0 / LSB          # 2.0 Vpp differential
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# RUN INTERFACE
+
+@dataclass(frozen=True)
+class Record:
+    test_en: int
+    cap_sel: int
+    tph: int
+    dout: int
+    ovr: int
+    vin_lsb: float                      # differential input at the switch opening
+    code: int                           # 10-bit code, or the 5-bit search code in test mode
+    ones: int                           # repeats that found the P side higher
+    top_first_v: float                  # V(TOPP) - V(TOPN) without noise at the first repeat
+    top_last_v: float                   # the same at the last repeat
+
+
+@dataclass(frozen=True)
+class Die:
+    offset_v: float
+    c_top_f: float
+    caps_p: np.ndarray                  # C0 to C8 and the dummy, both halves together, F
+    caps_n: np.ndarray
+
+
+@dataclass(frozen=True)
+class Run:
+    records: list
+    die: Die
+
+
+def alpha(parameters):
+    """Top-plate attenuation: the array's share of its side's capacitance. The converter's gain is 1 / alpha."""
+    array = 1024 * parameters["c_unit_f"]
+    return array / (array + parameters["c_top_f"])
+
+
+def build(program=PROGRAM):
+    program = Path(program)
+    program.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(program), *map(str, SOURCES)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+    return program
+
+
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise ValueError(f"parameters lack {', '.join(missing)}")
+    lines = []
+    for name, value in parameters.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"parameter {name} is {value}")
+        lines.append(f"{name} = {value:.12g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """A parameters file as a dict, every line `name = number`."""
+    path = Path(path)
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = (line.split() + ["", "", ""])[:3]
+        try:
+            if equals != "=" or len(line.split()) != 3 or name in parameters:
+                raise ValueError
+            parameters[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected a new 'name = number', got {line.strip()!r}") from None
+        if not math.isfinite(parameters[name]):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+    return parameters
+
+
+def read_log(path):
+    """Records of a model log, one line per conversion."""
+    path = Path(path)
+    records = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 10:
+            raise ValueError(f"{path}:{number}: expected 10 fields, got {len(fields)}")
+        try:
+            record = Record(*(int(field) for field in fields[:5]), float(fields[5]), int(fields[6]), int(fields[7]),
+                            float(fields[8]), float(fields[9]))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable number") from None
+        if not all(map(math.isfinite, (record.vin_lsb, record.top_first_v, record.top_last_v))):
+            raise ValueError(f"{path}:{number}: a value is not finite")
+        records.append(record)
+    return records
+
+
+def read_die(path):
+    path = Path(path)
+    caps = {"p": np.zeros(10), "n": np.zeros(10)}
+    found = set()
+    scalars = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) == 2 and fields[0] in ("offset_v", "c_top_f"):
+                scalars[fields[0]] = float(fields[1])
+            elif len(fields) == 4 and fields[0] in caps and fields[1] in ("a", "b") and fields[2].isdigit():
+                caps[fields[0]][int(fields[2])] += float(fields[3])
+                found.add((fields[0], fields[1], int(fields[2])))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: not a die line: {line.strip()}") from None
+    if len(found) != 40 or set(scalars) != {"offset_v", "c_top_f"}:
+        raise ValueError(f"{path}: expected 40 half capacitors, the offset and the top capacitance")
+    return Die(scalars["offset_v"], scalars["c_top_f"], caps["p"], caps["n"])
+
+
+def true_words(die, c_unit_f):
+    """True errors of C8 to C4 in LSB, each against its nominal share of its own side's array."""
+    return tester.share_errors(die.caps_p / c_unit_f, die.caps_n / c_unit_f)
+
+
+def simulate(parameters, stimulus_lines, folder, seed, noise_stream=0, program=PROGRAM):
+    """Runs the model in `folder` and returns its records and the drawn die.
+
+    The die follows the seed alone. `noise_stream` picks another draw of the noise for the same die,
+    so that the steps of one die's procedure do not repeat each other's noise.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not Path(program).exists():
+        raise SimulationError(f"{program} is not built")
+    write_parameters(folder / "parameters.txt", parameters)
+    (folder / "stimulus.txt").write_text("\n".join(stimulus_lines) + "\n")
+    for name in ("log.txt", "die.txt"):
+        (folder / name).unlink(missing_ok=True)
+    command = ["vvp", "-n", str(program), f"+parameters={folder / 'parameters.txt'}", f"+stimulus={folder / 'stimulus.txt'}",
+               f"+log={folder / 'log.txt'}", f"+seed={seed}", f"+noise_stream={noise_stream}", f"+die={folder / 'die.txt'}"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / "vvp.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        message = next((line for line in (done.stdout + done.stderr).splitlines() if "FATAL" in line or "ERROR" in line),
+                       f"exit code {done.returncode}")
+        raise SimulationError(f"model failed in {folder}: {message.strip()}")
+    return Run(read_log(folder / "log.txt"), read_die(folder / "die.txt"))
+
+
+def run(parameters, stimulus_lines, folder, seed):
+    """Records of the model run on `stimulus_lines` for the die of `seed`."""
+    return simulate(parameters, stimulus_lines, folder, seed).records
+
+
+# BLOCK RUNS
+
+NOISE_DECK = """\
+* HOLD AND CLOCK
+* SAMPLE stays low, so both switches are open, and CLKC falls at 20 ns.
+.param lsb=2.34375m
+.param dv={0.1*lsb}
+.param period=156.25n
+.param tstart=20n
+Vdd vdd 0 {vdd}
+Vclkc clkc 0 pulse({vdd} 0 {tstart} 0.2n 0.2n {period/2-0.2n} {period})
+Vpd pd 0 0
+Vsample sample 0 0
+Vvin vin 0 {vcm}
+Rvinp vin vinp 500
+Rvinn vin vinn 500
+
+* HELD INPUT
+* 0.1 LSB on the 9.5 pF DAC sides. The 100 Mohm feeds only set the DC level.
+Vtopp srcp 0 {vcm+dv/2}
+Vtopn srcn 0 {vcm-dv/2}
+Rtopp srcp topp 100meg
+Rtopn srcn topn 100meg
+Xdacp topp 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
+Xdacn topn 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
+
+* CORE AND LATCH
+Xcore vinp vinn topp topn sample clkc pd outp outn vdd 0 rumle_core
+Xlatch outn outp q qb vdd 0 rumle_srlatch
+Cwop outp 0 3f
+Cwon outn 0 3f
+.ic v(q)=0 v(qb)={vdd}
+
+* NOISE COPY
+* As in the comparator bench: the schematic's pair and tail switch, biased in turn at the middle of
+* eight equal slices of the core's integration window. The drain feeds are noiseless.
+Vnin nin 0 dc {vcm} ac 1
+Vncm ncm 0 {vcm}
+Vneval neval 0 {vdd}
+Vndp ndpb 0 {vdd}
+Vndn ndnb 0 {vdd}
+Vntail ntail 0 0
+Rndp ndpb ndp 1k noisy=0
+Rndn ndnb ndn 1k noisy=0
+Xnoise nin ncm ndp ndn ntail neval 0 rumle_comparator_pair
+
+.control
+save v(clkc) v(xcore.xcmp_lp) v(xcore.xcmp_ln) v(xcore.xcmp_tail) v(xcore.xcmp_dp) v(xcore.xcmp_dn) v(xcore.xcmp_eval)
+save inoise_spectrum onoise_spectrum inoise_total onoise_total
+tran 20p 100n
+
+* INTEGRATION WINDOW
+* From CLKC falling to the latch nodes leaving VDDA by 5%
+let vhalf = 0.5*v(clkc)[0]
+let vcm_end = 1.9*v(clkc)[0]
+let outsum = v(xcore.xcmp_lp) + v(xcore.xcmp_ln)
+meas tran tfall when v(clkc)=$&vhalf fall=1
+meas tran tend when outsum=$&vcm_end fall=1
+let window = tend - tfall
+echo window_s = $&window > noise_window.txt
+
+* BIAS AT EACH SLICE
+let slices = 8
+let vtail = vector(slices)
+let vdp = vector(slices)
+let vdn = vector(slices)
+let veval = vector(slices)
+let k = 0
+while k < slices
+  let tk = tfall + (k + 0.5)*window/slices
+  meas tran vt_k find v(xcore.xcmp_tail) at=$&tk
+  meas tran vp_k find v(xcore.xcmp_dp) at=$&tk
+  meas tran vn_k find v(xcore.xcmp_dn) at=$&tk
+  meas tran ve_k find v(xcore.xcmp_eval) at=$&tk
+  let vtail[k] = vt_k
+  let vdp[k] = vp_k
+  let vdn[k] = vn_k
+  let veval[k] = ve_k
+  let k = k + 1
+end
+
+* NOISE AT EACH SLICE
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+let k = 0
+while k < slices
+  let vt_k = vtail[k]
+  let vp_k = vdp[k]
+  let vn_k = vdn[k]
+  let ve_k = veval[k]
+  alter vntail dc = $&vt_k
+  alter vndp dc = $&vp_k
+  alter vndn dc = $&vn_k
+  alter vneval dc = $&ve_k
+  noise v(ndp,ndn) vnin dec 20 100k 100g
+  setplot previous
+  wrdata noise_spectra.txt inoise_spectrum onoise_spectrum
+  setplot tran1
+  let k = k + 1
+end
+quit
+.endc
+.end
+"""
+
+HOLD_DECK = """\
+* SUPPLIES AND CONTROLS
+* SAMPLE low holds both switches open, and CLKC high keeps the comparator in reset.
+Vdda vdda 0 {vdd}
+Vref vref 0 dc {vref} ac 0
+Vsample sample 0 0
+Vclkc clkc 0 {vdd}
+Vpd pd 0 0
+Vone one 0 {vdd}
+Vzero zero 0 0
+
+* INPUTS AND CURRENT PROBES
+Vsrcp srcp 0 dc {vcm} ac 0
+Vsrcn srcn 0 dc {vcm} ac 0
+Rsrcp srcp vinp 500
+Rsrcn srcn vinn 500
+Iprobep 0 topp dc 0 ac 0
+Iproben 0 topn dc 0 ac 0
+
+* CORE, LATCH AND BOTH DACS IN THE RESET STATE
+Xcore vinp vinn topp topn sample clkc pd outp outn vdda 0 rumle_core
+Xlatch outn outp q qb vdda 0 rumle_srlatch
+Xdacp topp one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
+Xdacn topn one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
+Cwop outp 0 3f
+Cwon outn 0 3f
+.nodeset v(topp)={vcm} v(topn)={vcm} v(q)=0 v(qb)={vdd}
+
+* At 100 kHz the top plates are 160 kohm, far below the open switches and far above the drivers.
+.control
+let omega = 2*pi*100e3
+set omega = $&omega
+
+* VREF on every A half, which is half of each array
+alter @vref[acmag] = 1
+ac lin 1 100k 100k
+let share_p = real(v(topp))
+let share_n = real(v(topn))
+echo share_p = $&share_p > hold.txt
+echo share_n = $&share_n >> hold.txt
+alter @vref[acmag] = 0
+
+* one ampere into each top plate in turn
+alter @iprobep[acmag] = 1
+ac lin 1 100k 100k
+let c_total_p = -1/($omega*imag(v(topp)))
+echo c_total_p_f = $&c_total_p >> hold.txt
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 1
+ac lin 1 100k 100k
+let c_total_n = -1/($omega*imag(v(topn)))
+echo c_total_n_f = $&c_total_n >> hold.txt
+alter @iproben[acmag] = 0
+
+* each input in turn, against the switch's own terminal
+alter @vsrcp[acmag] = 1
+ac lin 1 100k 100k
+let feed_p = real(v(topp)/v(vinp))
+echo feed_p = $&feed_p >> hold.txt
+alter @vsrcp[acmag] = 0
+alter @vsrcn[acmag] = 1
+ac lin 1 100k 100k
+let feed_n = real(v(topn)/v(vinn))
+echo feed_n = $&feed_n >> hold.txt
+quit
+.endc
+.end
+"""
+
+SAMPLING_DECK = """\
+* SUPPLIES AND CONTROLS
+* SAMPLE high for cycles 0 to 5 of each 5 us period after one period of hold, so that the bootstrap
+* capacitors start charged. The switches open at 5 us and every 5 us after.
+Vdda vdda 0 {vdd}
+Vref vref 0 {vref}
+Vsample sample 0 pulse(0 {vdd} 4.0625u 0.2n 0.2n 937.3n 5u)
+Vclkc clkc 0 {vdd}
+Vpd pd 0 0
+Vone one 0 {vdd}
+Vzero zero 0 0
+
+* INPUT SINE
+* 2.0 Vpp differential. The sixteen openings fall on sixteen phases 1/32 of a cycle apart.
+Vsrcp srcp 0 dc {vcm} sin({vcm} 0.5 93.75k 0 0 0)
+Vsrcn srcn 0 dc {vcm} sin({vcm} -0.5 93.75k 0 0 0)
+Rsrcp srcp vinp 500
+Rsrcn srcn vinn 500
+
+* CORE, LATCH AND BOTH DACS IN THE RESET STATE
+Xcore vinp vinn topp topn sample clkc pd outp outn vdda 0 rumle_core
+Xlatch outn outp q qb vdda 0 rumle_srlatch
+Xdacp topp one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
+Xdacn topn one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
+Cwop outp 0 3f
+Cwon outn 0 3f
+.ic v(q)=0 v(qb)={vdd}
+
+* As in the sampler bench: a tight reltol for microvolt errors, gear against trapezoidal ringing,
+* and device bypass for the gates and drivers of both DACs, which never switch here.
+.option reltol=1e-4
+.option method=gear
+.option bypass=1
+
+.control
+save v(topp) v(topn) v(sample)
+tran 1n 80.2u 0 50n
+set wr_vecnames
+set wr_singlescale
+wrdata sampling_held.txt v(topp) v(topn) v(sample)
+quit
+.endc
+.end
+"""
+
+BLOCKS = {
+    "noise": ("comparator input-referred noise of the core, estimated from .noise over its integration window",
+              NOISE_DECK, ["analog/rumle_comparator.sp"]),
+    "hold": ("top-plate capacitance, attenuation and input coupling of the core and both DACs in hold", HOLD_DECK, []),
+    "sampling": ("held samples of the 93.75 kHz sine on the core loaded by both DACs", SAMPLING_DECK, []),
+}
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                        r"no such command|Unable to open input file|^Undefined parameter|^Too (few|many) parameters")
+
+SAMPLING_READ = CLOCK                   # after each opening
+SAMPLING_OPENINGS = 16
+
+
+def write_deck(folder, name, header, netlist):
+    title, body, includes = BLOCKS[name]
+    lines = [f"RUMLE model block run: {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    deck = Path(folder) / name / f"{name}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(lines) + "\n\n" + body)
+    return deck
+
+
+def simulate_deck(deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.search(line)]
+    if done.returncode or errors:
+        raise SimulationError(f"ngspice failed on {deck.name} ({errors[0] if errors else f'exit code {done.returncode}'}); see {log}")
+    return deck.parent
+
+
+def hold_figures(path):
+    read = lambda name: read_figure(path, name)
+    figures = {}
+    for side in ("p", "n"):
+        share, total, feed = read(f"share_{side}"), read(f"c_total_{side}_f"), read(f"feed_{side}")
+        if not (0.3 < share < 0.5 and 1e-12 < total < 1e-10 and 0 <= feed < 0.01):
+            raise ValueError(f"{path}: share {share}, capacitance {total} F or coupling {feed} of side {side} is implausible")
+        figures[f"c_array_{side}_f"] = 2 * share * total
+        figures[f"c_total_{side}_f"] = total
+        figures[f"c_feed_{side}_f"] = feed * total
+    return figures
+
+
+def polynomial_fit(openings, held, phase):
+    """Cubic of the held samples against the 2.0 Vpp input at the openings, and its rms error."""
+    sampled = TEST_AMPLITUDE_LSB * LSB * np.sin(2 * np.pi * SINE_FREQUENCY * openings + phase)
+    coefficients = np.polyfit(sampled, held, 3)
+    return coefficients, float(np.sqrt(np.mean((held - np.polyval(coefficients, sampled)) ** 2)))
+
+
+def sampling_figures(path):
+    """Second- and third-order terms of the held samples against the input, and what is left."""
+    columns = waves.read_table(path, ["v(topp)", "v(topn)", "v(sample)"])
+    time = columns["time"]
+    openings = waves.crossings(time, columns["v(sample)"], np.max(columns["v(sample)"]) / 2, rising=False)
+    if len(openings) != SAMPLING_OPENINGS:
+        raise ValueError(f"{path}: {len(openings)} switch openings, not {SAMPLING_OPENINGS}")
+    reads = openings + SAMPLING_READ
+    if reads[-1] > time[-1]:
+        raise ValueError(f"{path} ends before the last held sample")
+    held = np.interp(reads, time, columns["v(topp)"]) - np.interp(reads, time, columns["v(topn)"])
+
+    # The input's phase at the openings carries the switch's delay. It is fitted together with the
+    # polynomial, because with 16 phases a sine fit alone leans on the harmonics.
+    guess = fit.fit_sine(openings, held, SINE_FREQUENCY).phase
+    polynomial = lambda phase: polynomial_fit(openings, held, phase)
+    low, high = guess - 0.05, guess + 0.05
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if polynomial(left)[1] < polynomial(right)[1]:
+            high = right
+        else:
+            low = left
+    (cubic, square, linear, _), error = polynomial(0.5 * (low + high))
+    return {
+        "a2": square / linear**2,
+        "a3": cubic / linear**3,
+        "sampling_gain": linear,
+        "sampling_fit_lsb": error / LSB,
+    }
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF", "SIGNOFF_TEMP", "SIGNOFF_VCM"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: the block runs take the corner from signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def measure_blocks(folder, noise=True, jobs=JOBS):
+    """Block runs at the corner in `folder`: the model's parameters and the block figures behind them."""
+    settings = environment()
+    folder = Path(folder)
+    names = ["sampling", "hold"] + (["noise"] if noise else [])
+    decks = [write_deck(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]) for name in names]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(decks)))) as pool:
+        list(pool.map(simulate_deck, decks))
+
+    figures = hold_figures(folder / "hold" / "hold.txt") | sampling_figures(folder / "sampling" / "sampling_held.txt")
+    if noise:
+        measured = comparator.figures_from(folder / "noise" / "noise_window.txt", folder / "noise" / "noise_spectra.txt")
+        figures["noise_lsb"] = measured["noise_lsb"]
+        figures["window_ns"] = read_figure(folder / "noise" / "noise_window.txt", "window_s") * 1e9
+
+    return block_parameters(figures, settings), figures
+
+
+def block_parameters(figures, settings):
+    """The model's parameters from the block figures and signoff's corner settings, the sides averaged."""
+    array = 0.5 * (figures["c_array_p_f"] + figures["c_array_n_f"])
+    total = 0.5 * (figures["c_total_p_f"] + figures["c_total_n_f"])
+    return {
+        "noise_v": figures["noise_lsb"] * LSB if "noise_lsb" in figures else 0.0,
+        "offset_sigma_v": OFFSET_SIGMA_V,
+        "offset_v": 0.0,
+        "mismatch": MISMATCH,
+        "c_unit_f": array / 1024,
+        "c_top_f": total - array,
+        "c_feed_f": 0.5 * (figures["c_feed_p_f"] + figures["c_feed_n_f"]),
+        "vref": float(settings["SIGNOFF_VREF"]),
+        "temp_k": float(settings["SIGNOFF_TEMP"]) + KELVIN,
+        "a2": figures["a2"],
+        "a3": figures["a3"],
+        "memory_v": 0.0,
+        "vcm": float(settings["SIGNOFF_VCM"]),
+    }
+
+
+def corner_parameters(folder, noise=True):
+    """The model's parameters from block runs at signoff's corner, in `folder`.
+
+    With noise=False the comparator's noise run is skipped and noise_v is 0.
+    """
+    return measure_blocks(folder, noise)[0]
+
+
+# ONE DIE
+
+@dataclass
+class Options:
+    test_input_lsb: float = None        # test pairs at this input, without centring
+    conversions: int = CONVERSIONS
+
+
+@dataclass
+class DieResult:
+    seed: int
+    offset_lsb: float
+    centring_lsb: float
+    true_lsb: list
+    words: list
+    saturated: str = ""
+    accepted: int = 0
+    rejected: int = 0
+    sndr_db: float = math.nan
+    sndr_prime_db: float = math.nan
+
+    @property
+    def error_lsb(self):
+        return max(abs(word / tester.STEPS_PER_LSB - true) for word, true in zip(self.words, self.true_lsb))
+
+
+def start_phase(seed):
+    return float(np.random.default_rng([seed, 93750]).uniform(0, 2 * np.pi))
+
+
+def sine_record(records, count):
+    if len(records) != count or any(record.test_en for record in records):
+        raise SimulationError(f"{len(records)} conversions of the sine, not {count} in normal mode")
+    return np.array([record.dout for record in records]) / tester.STEPS_PER_LSB - 512.0
+
+
+def convert_die(parameters, seed, folder, options):
+    """The tester's procedure on the die of `seed`, then the sine with the solved words."""
+    folder = Path(folder)
+
+    # CENTRING
+    centring = simulate(parameters, ["mode 0 0", "errors 0 0 0 0 0", f"dc 0 {tester.CENTRING_CONVERSIONS}"],
+                        folder / "centring", seed, noise_stream=1)
+    die = centring.die
+    if options.test_input_lsb is None:
+        centre = tester.centring_offset([record.dout for record in centring.records])
+    else:
+        centre = -options.test_input_lsb
+
+    # TEST PAIRS
+    lines = []
+    selected = None
+    for cap_sel, input_lsb in tester.plan(centre):
+        if cap_sel != selected:
+            lines.append(f"mode 1 {cap_sel}")
+            selected = cap_sel
+        lines.append(f"dc {input_lsb:.4f} 2")
+    tests = simulate(parameters, lines, folder / "tests", seed, noise_stream=2).records
+    results = [(record.cap_sel, record.tph, record.dout, record.ovr) for record in tests]
+
+    truth = true_words(die, parameters["c_unit_f"])
+    result = DieResult(seed, die.offset_v / LSB, centre, truth, [0] * 5)
+    try:
+        solution = tester.solve(results)
+        result.words = solution.words
+        result.accepted, result.rejected = sum(solution.accepted), sum(solution.rejected)
+    except tester.SaturatedError as error:
+        result.saturated = str(error)
+
+    # SINE AT THE TEST FREQUENCY AND AT THE NEAREST PRIME CYCLE COUNT
+    phase = start_phase(seed)
+    prime_frequency, _ = spectrum.coherent_frequency(SINE_FREQUENCY, SAMPLE_RATE, options.conversions)
+    errors = " ".join(str(word) for word in result.words)
+    count = options.conversions
+    lines = ["mode 0 0", f"errors {errors}",
+             f"sine {TEST_AMPLITUDE_LSB:.4f} {SINE_FREQUENCY:.6f} {phase:.6f} {count}",
+             f"sine {TEST_AMPLITUDE_LSB:.4f} {prime_frequency:.6f} {phase:.6f} {count}"]
+    records = simulate(parameters, lines, folder / "sine", seed, noise_stream=3).records
+    result.sndr_db = spectrum.sndr(sine_record(records[:count], count), SINE_FREQUENCY, SAMPLE_RATE)
+    result.sndr_prime_db = spectrum.sndr(sine_record(records[count:], count), prime_frequency, SAMPLE_RATE)
+    return result
+
+
+def convert_die_job(arguments):
+    return convert_die(*arguments)
+
+
+# COMMAND BENCH
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time")
+    parser.add_argument("--noise-lsb", type=float, help="comparator noise forced to this, LSB rms at the comparator")
+    parser.add_argument("--offset-sigmas", type=float, help="every die's comparator offset at this many sigma")
+    parser.add_argument("--test-input-lsb", type=float, help="test pairs at this input, without centring")
+    parser.add_argument("--conversions", type=int, default=CONVERSIONS, help="conversions of each sine record")
+    args = parser.parse_args(argv)
+    if args.seeds < 1 or args.jobs < 1 or args.conversions < 64:
+        parser.error("seeds and jobs must be positive, and a record at least 64 conversions")
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise SystemExit("SIGNOFF_DIR is not set to a folder")
+
+    try:
+        parameters, figures = measure_blocks(folder / "blocks", noise=args.noise_lsb is None, jobs=args.jobs)
+    except (SimulationError, ValueError) as error:
+        print(f"block runs failed: {error}", file=sys.stderr)
+        return 1
+    options = Options(args.test_input_lsb, args.conversions)
+    if args.noise_lsb is not None:
+        parameters["noise_v"] = args.noise_lsb * LSB
+        figures["noise_lsb"] = args.noise_lsb
+    if args.offset_sigmas is not None:
+        parameters["offset_v"] = args.offset_sigmas * OFFSET_SIGMA_V
+        parameters["offset_sigma_v"] = 0.0
+
+    jobs = [(parameters, seed, folder / f"seed{seed:02d}", options) for seed in range(1, args.seeds + 1)]
+    try:
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(convert_die_job, jobs))
+    except (SimulationError, ValueError) as error:
+        print(f"model run failed: {error}", file=sys.stderr)
+        return 1
+
+    for result in results:
+        truth = " ".join(f"{value:+.3f}" for value in result.true_lsb)
+        words = " ".join(f"{word / tester.STEPS_PER_LSB:+.3f}" for word in result.words)
+        state = f"saturated ({result.saturated})" if result.saturated else f"{result.accepted} pairs, {result.rejected} rejected"
+        print(f"* seed {result.seed:2d}: offset {result.offset_lsb:+6.2f} LSB, centred on {result.centring_lsb:+6.2f}, "
+              f"words {words} against {truth} LSB, worst {result.error_lsb:.3f}, {state}, "
+              f"SNDR {result.sndr_db:.2f} dB, prime {result.sndr_prime_db:.2f} dB")
+
+    sndr = [result.sndr_db for result in results]
+    summary = {
+        "cal_err_lsb": max(result.error_lsb for result in results),
+        "cal_saturated": sum(bool(result.saturated) for result in results),
+        "cal_rejected": sum(result.rejected for result in results),
+        "sndr_db": statistics.median(sndr),
+        "sndr_min_db": min(sndr),
+        "sndr_prime_db": statistics.median(result.sndr_prime_db for result in results),
+        "noise_lsb": figures["noise_lsb"],
+        "alpha": alpha(parameters),
+        "c_unit_ff": parameters["c_unit_f"] * 1e15,
+        "c_top_ff": parameters["c_top_f"] * 1e15,
+        "c_feed_ff": parameters["c_feed_f"] * 1e15,
+        "a2": parameters["a2"],
+        "a3": parameters["a3"],
+        "sampling_fit_lsb": figures["sampling_fit_lsb"],
+    }
+    if "window_ns" in figures:
+        summary["window_ns"] = figures["window_ns"]
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

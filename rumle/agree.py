@@ -3,16 +3,16 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import LSB, model, waves
+from . import LSB, decks, model, waves
 
 DECK = "bench/agree.sp"
+RESET_DECK = "bench/agree_reset.sp"
 CONTROLLER = "bench/rumle_controller.inc"
 TABLE = "rtl/rumle_table.svh"
 WAVES_FILE = "agree_waves.txt"
@@ -39,14 +39,7 @@ STILL_V = 1e-6
 SIGNALS = ["v(srcp)", "v(srcn)", "v(xadc.topp)", "v(xadc.topn)", "v(q)", "v(sample)", "v(clk)", "v(drdy)",
            "v(ovr)", "v(tph)"] + [f"v(dout{bit})" for bit in range(13, -1, -1)]
 
-ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                        r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
-                        r"^Too (few|many) parameters for subcircuit|^Warning: .*IC on non-existent node")
-
-
-class SimulationError(RuntimeError):
-    pass
+SimulationError = decks.SimulationError
 
 
 # INPUTS
@@ -251,34 +244,9 @@ def stimulus(inputs, test_input):
 
 # DECKS
 
-def check_log(path, returncode):
-    text = Path(path).read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if returncode or errors:
-        raise SimulationError(f"ngspice failed ({errors[0] if errors else f'exit code {returncode}'}); see {path}")
-    return text
-
-
-def simulate(deck, log):
-    with open(log, "w") as out:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
-    return check_log(log, done.returncode)
-
-
-def set_parameters(text, values):
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\.param\b.*?\s){name}=\S+", rf"\g<1>{name}={value}", text)
-        if count != 1:
-            raise ValueError(f"the deck sets the parameter {name} {count} times, not once")
-    return text
-
-
 def fill_deck(template, values, header, netlist, root, folder):
     """The deck with the corner's header and cells, the project's includes made absolute and the controller inlined."""
-    text = set_parameters(template, values)
-    text = text.replace(".include $SIGNOFF_HEADER", f'.include "{header}"').replace(".include $SIGNOFF_NETLIST", f'.include "{netlist}"')
-    if str(header) not in text or str(netlist) not in text:
-        raise ValueError("the deck does not include $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+    text = decks.fill(template, header, netlist, values, root)
 
     # ngspice lowers the case of a path in sim_args, so the controller's image is linked into the run folder.
     controller = (root / CONTROLLER).read_text()
@@ -289,32 +257,14 @@ def fill_deck(template, values, header, netlist, root, folder):
     image.unlink(missing_ok=True)
     image.symlink_to(root / match[1])
     controller = controller.replace(match[0], 'sim_args=["./rumle_cosim.vvp"]')
-    text = text.replace(f".include {CONTROLLER}\n", controller)
-    return re.sub(r"(?m)^\.include ([^\s\"/$][^\s\"]*)$", lambda found: f'.include "{root / found[1]}"', text)
-
-
-RESET_DECK = """RUMLE agree: reset delay of the power cell after power-down release
-.include "{header}"
-.include "{netlist}"
-.param trel={release}
-Vpd PD 0 pwl(0 {{vdd}} {{trel}} {{vdd}} {{trel+0.2n}} 0)
-Vddd VDDD 0 {{vdd}}
-Xpower PD PDA RSTN VDDD_SW {clamps} VDDD 0 rumle_power
-* controller rail, and the PD net of the analog blocks
-Crail VDDD_SW 0 200p
-Cpda PDA 0 200f
-.tran 0.5n {{trel+3u}}
-.meas tran trstn when v(rstn)={{vdd/2}} rise=1
-.end
-"""
+    return text.replace(f'.include "{root / CONTROLLER}"\n', controller)
 
 
 def reset_lag(folder, header, netlist):
     """Cycles from the first release to the edge that starts the first conversion: RSTN, then two flip-flops."""
     deck = folder / "reset.sp"
-    deck.write_text(RESET_DECK.format(header=header, netlist=netlist, release=RELEASE_CYCLES * TCLK,
-                                      clamps=" ".join(f"CL{number}" for number in range(17))))
-    text = simulate(deck, folder / "reset.log")
+    deck.write_text(decks.fill(decks.ROOT / RESET_DECK, header, netlist, {"trel": f"{RELEASE_CYCLES * TCLK:.6g}"}))
+    text = decks.simulate(deck, folder / "reset.log")
     match = re.search(r"(?m)^trstn\s*=\s*(\S+)", text)
     if not match:
         raise SimulationError(f"RSTN never rose; see {folder / 'reset.log'}")
@@ -357,8 +307,8 @@ def agreement(folder, header, netlist, root):
     values = {f"x{number}": f"{value:.4f}" for number, value in enumerate(inputs, 1)}
     values |= {"xt": f"{test_input:.4f}", "rel1": f"{RELEASE_CYCLES:g}", "lag": f"{lag:g}"}
     deck = folder / "agree.sp"
-    deck.write_text(fill_deck((root / DECK).read_text(), values, header, netlist, root, folder))
-    simulate(deck, folder / "agree.log")
+    deck.write_text(fill_deck(root / DECK, values, header, netlist, root, folder))
+    decks.simulate(deck, folder / "agree.log")
     transistor = read_conversions(waves.read_table(folder / WAVES_FILE), alpha, read_estimates(root / TABLE))
 
     # model without noise, offset or mismatch
@@ -373,7 +323,7 @@ def main():
         raise SystemExit("SIGNOFF_DIR is not set to a folder")
     try:
         found, distances = agreement(Path(folder), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd())
-    except (SimulationError, model.SimulationError, ValueError, OSError) as error:
+    except (SimulationError, ValueError, OSError) as error:
         print(f"agree failed: {error}", file=sys.stderr)
         return 1
     report(found, distances)

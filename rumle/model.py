@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import statistics
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, SINE_FREQUENCY, comparator, fit, spectrum, tester, waves
+from . import LSB, SINE_FREQUENCY, comparator, decks, fit, spectrum, tester, waves
 from .noise import read_figure
 
 ROOT = Path(__file__).parents[1]
@@ -56,8 +55,7 @@ CONVERSIONS = 1024
 TEST_AMPLITUDE_LSB = 1.0 / LSB          # 2.0 Vpp differential
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = decks.SimulationError
 
 
 # RUN INTERFACE
@@ -216,256 +214,21 @@ def run(parameters, stimulus_lines, folder, seed):
 
 # BLOCK RUNS
 
-NOISE_DECK = """\
-* HOLD AND CLOCK
-* SAMPLE stays low, so both switches are open, and CLKC falls at 20 ns.
-.param lsb=2.34375m
-.param dv={0.1*lsb}
-.param period=156.25n
-.param tstart=20n
-Vdd vdd 0 {vdd}
-Vclkc clkc 0 pulse({vdd} 0 {tstart} 0.2n 0.2n {period/2-0.2n} {period})
-Vpd pd 0 0
-Vsample sample 0 0
-Vvin vin 0 {vcm}
-Rvinp vin vinp 500
-Rvinn vin vinn 500
-
-* HELD INPUT
-* 0.1 LSB on the 9.5 pF DAC sides. The 100 Mohm feeds only set the DC level.
-Vtopp srcp 0 {vcm+dv/2}
-Vtopn srcn 0 {vcm-dv/2}
-Rtopp srcp topp 100meg
-Rtopn srcn topn 100meg
-Xdacp topp 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
-Xdacn topn 0 sky130_fd_pr__cap_mim_m3_1 w=68.7 l=68.7
-
-* CORE AND LATCH
-Xcore vinp vinn topp topn sample clkc pd outp outn vdd 0 rumle_core
-Xlatch outn outp q qb vdd 0 rumle_srlatch
-Cwop outp 0 3f
-Cwon outn 0 3f
-.ic v(q)=0 v(qb)={vdd}
-
-* NOISE COPY
-* As in the comparator bench: the schematic's pair and tail switch, biased in turn at the middle of
-* eight equal slices of the core's integration window. The drain feeds are noiseless.
-Vnin nin 0 dc {vcm} ac 1
-Vncm ncm 0 {vcm}
-Vneval neval 0 {vdd}
-Vndp ndpb 0 {vdd}
-Vndn ndnb 0 {vdd}
-Vntail ntail 0 0
-Rndp ndpb ndp 1k noisy=0
-Rndn ndnb ndn 1k noisy=0
-Xnoise nin ncm ndp ndn ntail neval 0 rumle_comparator_pair
-
-.control
-save v(clkc) v(xcore.xcmp_lp) v(xcore.xcmp_ln) v(xcore.xcmp_tail) v(xcore.xcmp_dp) v(xcore.xcmp_dn) v(xcore.xcmp_eval)
-save inoise_spectrum onoise_spectrum inoise_total onoise_total
-tran 20p 100n
-
-* INTEGRATION WINDOW
-* From CLKC falling to the latch nodes leaving VDDA by 5%
-let vhalf = 0.5*v(clkc)[0]
-let vcm_end = 1.9*v(clkc)[0]
-let outsum = v(xcore.xcmp_lp) + v(xcore.xcmp_ln)
-meas tran tfall when v(clkc)=$&vhalf fall=1
-meas tran tend when outsum=$&vcm_end fall=1
-let window = tend - tfall
-echo window_s = $&window > noise_window.txt
-
-* BIAS AT EACH SLICE
-let slices = 8
-let vtail = vector(slices)
-let vdp = vector(slices)
-let vdn = vector(slices)
-let veval = vector(slices)
-let k = 0
-while k < slices
-  let tk = tfall + (k + 0.5)*window/slices
-  meas tran vt_k find v(xcore.xcmp_tail) at=$&tk
-  meas tran vp_k find v(xcore.xcmp_dp) at=$&tk
-  meas tran vn_k find v(xcore.xcmp_dn) at=$&tk
-  meas tran ve_k find v(xcore.xcmp_eval) at=$&tk
-  let vtail[k] = vt_k
-  let vdp[k] = vp_k
-  let vdn[k] = vn_k
-  let veval[k] = ve_k
-  let k = k + 1
-end
-
-* NOISE AT EACH SLICE
-set wr_vecnames
-set wr_singlescale
-set appendwrite
-let k = 0
-while k < slices
-  let vt_k = vtail[k]
-  let vp_k = vdp[k]
-  let vn_k = vdn[k]
-  let ve_k = veval[k]
-  alter vntail dc = $&vt_k
-  alter vndp dc = $&vp_k
-  alter vndn dc = $&vn_k
-  alter vneval dc = $&ve_k
-  noise v(ndp,ndn) vnin dec 20 100k 100g
-  setplot previous
-  wrdata noise_spectra.txt inoise_spectrum onoise_spectrum
-  setplot tran1
-  let k = k + 1
-end
-quit
-.endc
-.end
-"""
-
-HOLD_DECK = """\
-* SUPPLIES AND CONTROLS
-* SAMPLE low holds both switches open, and CLKC high keeps the comparator in reset.
-Vdda vdda 0 {vdd}
-Vref vref 0 dc {vref} ac 0
-Vsample sample 0 0
-Vclkc clkc 0 {vdd}
-Vpd pd 0 0
-Vone one 0 {vdd}
-Vzero zero 0 0
-
-* INPUTS AND CURRENT PROBES
-Vsrcp srcp 0 dc {vcm} ac 0
-Vsrcn srcn 0 dc {vcm} ac 0
-Rsrcp srcp vinp 500
-Rsrcn srcn vinn 500
-Iprobep 0 topp dc 0 ac 0
-Iproben 0 topn dc 0 ac 0
-
-* CORE, LATCH AND BOTH DACS IN THE RESET STATE
-Xcore vinp vinn topp topn sample clkc pd outp outn vdda 0 rumle_core
-Xlatch outn outp q qb vdda 0 rumle_srlatch
-Xdacp topp one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
-Xdacn topn one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
-Cwop outp 0 3f
-Cwon outn 0 3f
-.nodeset v(topp)={vcm} v(topn)={vcm} v(q)=0 v(qb)={vdd}
-
-* At 100 kHz the top plates are 160 kohm, far below the open switches and far above the drivers.
-.control
-let omega = 2*pi*100e3
-set omega = $&omega
-
-* VREF on every A half, which is half of each array
-alter @vref[acmag] = 1
-ac lin 1 100k 100k
-let share_p = real(v(topp))
-let share_n = real(v(topn))
-echo share_p = $&share_p > hold.txt
-echo share_n = $&share_n >> hold.txt
-alter @vref[acmag] = 0
-
-* one ampere into each top plate in turn
-alter @iprobep[acmag] = 1
-ac lin 1 100k 100k
-let c_total_p = -1/($omega*imag(v(topp)))
-echo c_total_p_f = $&c_total_p >> hold.txt
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 1
-ac lin 1 100k 100k
-let c_total_n = -1/($omega*imag(v(topn)))
-echo c_total_n_f = $&c_total_n >> hold.txt
-alter @iproben[acmag] = 0
-
-* each input in turn, against the switch's own terminal
-alter @vsrcp[acmag] = 1
-ac lin 1 100k 100k
-let feed_p = real(v(topp)/v(vinp))
-echo feed_p = $&feed_p >> hold.txt
-alter @vsrcp[acmag] = 0
-alter @vsrcn[acmag] = 1
-ac lin 1 100k 100k
-let feed_n = real(v(topn)/v(vinn))
-echo feed_n = $&feed_n >> hold.txt
-quit
-.endc
-.end
-"""
-
-SAMPLING_DECK = """\
-* SUPPLIES AND CONTROLS
-* SAMPLE high for cycles 0 to 5 of each 5 us period after one period of hold, so that the bootstrap
-* capacitors start charged. The switches open at 5 us and every 5 us after.
-Vdda vdda 0 {vdd}
-Vref vref 0 {vref}
-Vsample sample 0 pulse(0 {vdd} 4.0625u 0.2n 0.2n 937.3n 5u)
-Vclkc clkc 0 {vdd}
-Vpd pd 0 0
-Vone one 0 {vdd}
-Vzero zero 0 0
-
-* INPUT SINE
-* 2.0 Vpp differential. The sixteen openings fall on sixteen phases 1/32 of a cycle apart.
-Vsrcp srcp 0 dc {vcm} sin({vcm} 0.5 93.75k 0 0 0)
-Vsrcn srcn 0 dc {vcm} sin({vcm} -0.5 93.75k 0 0 0)
-Rsrcp srcp vinp 500
-Rsrcn srcn vinn 500
-
-* CORE, LATCH AND BOTH DACS IN THE RESET STATE
-Xcore vinp vinn topp topn sample clkc pd outp outn vdda 0 rumle_core
-Xlatch outn outp q qb vdda 0 rumle_srlatch
-Xdacp topp one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
-Xdacn topn one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero pd vref vdda 0 rumle_cdac
-Cwop outp 0 3f
-Cwon outn 0 3f
-.ic v(q)=0 v(qb)={vdd}
-
-* As in the sampler bench: a tight reltol for microvolt errors, gear against trapezoidal ringing,
-* and device bypass for the gates and drivers of both DACs, which never switch here.
-.option reltol=1e-4
-.option method=gear
-.option bypass=1
-
-.control
-save v(topp) v(topn) v(sample)
-tran 1n 80.2u 0 50n
-set wr_vecnames
-set wr_singlescale
-wrdata sampling_held.txt v(topp) v(topn) v(sample)
-quit
-.endc
-.end
-"""
-
 BLOCKS = {
-    "noise": ("comparator input-referred noise of the core, estimated from .noise over its integration window",
-              NOISE_DECK, ["analog/rumle_comparator.sp"]),
-    "hold": ("top-plate capacitance, attenuation and input coupling of the core and both DACs in hold", HOLD_DECK, []),
-    "sampling": ("held samples of the 93.75 kHz sine on the core loaded by both DACs", SAMPLING_DECK, []),
+    "noise": "bench/model_noise.sp",
+    "sampling": "bench/model_sampling.sp",
+    "hold": "bench/model_hold.sp",
 }
-
-ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                        r"no such command|Unable to open input file|^Undefined parameter|^Too (few|many) parameters")
 
 SAMPLING_READ = CLOCK                   # after each opening
 SAMPLING_OPENINGS = 16
 
 
 def write_deck(folder, name, header, netlist):
-    title, body, includes = BLOCKS[name]
-    lines = [f"RUMLE model block run: {title}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in includes]
     deck = Path(folder) / name / f"{name}.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text("\n".join(lines) + "\n\n" + body)
+    deck.write_text(decks.fill(ROOT / BLOCKS[name], header, netlist))
     return deck
-
-
-def simulate_deck(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.search(line)]
-    if done.returncode or errors:
-        raise SimulationError(f"ngspice failed on {deck.name} ({errors[0] if errors else f'exit code {done.returncode}'}); see {log}")
-    return deck.parent
 
 
 def hold_figures(path):
@@ -534,9 +297,9 @@ def measure_blocks(folder, noise=True, jobs=JOBS):
     settings = environment()
     folder = Path(folder)
     names = ["sampling", "hold"] + (["noise"] if noise else [])
-    decks = [write_deck(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]) for name in names]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(decks)))) as pool:
-        list(pool.map(simulate_deck, decks))
+    block_decks = [write_deck(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]) for name in names]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(block_decks)))) as pool:
+        list(pool.map(decks.simulate, block_decks))
 
     figures = hold_figures(folder / "hold" / "hold.txt") | sampling_figures(folder / "sampling" / "sampling_held.txt")
     if noise:

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumle import LSB, agree, waves
+from rumle import LSB, agree, decks, waves
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -286,22 +286,22 @@ def test_estimates_read_from_the_table():
 def test_deck_is_filled(tmp_path):
     root = Path(__file__).parent.parent
     values = {"x1": "-460.2300", "xt": "0.4900", "lag": "4.6"}
-    text = agree.fill_deck((root / agree.DECK).read_text(), values, Path("/h/header.spice"), Path("/n/cells.spice"), root, tmp_path)
+    text = agree.fill_deck(root / agree.DECK, values, Path("/h/header.spice"), Path("/n/cells.spice"), root, tmp_path)
     assert '.include "/h/header.spice"' in text and '.include "/n/cells.spice"' in text
     assert f'.include "{root}/analog/rumle_analog.sp"' in text
     assert "$" not in text.replace("$SIGNOFF_HEADER", "").replace("$SIGNOFF_NETLIST", "").split(".control")[0]
     assert 'sim_args=["./rumle_cosim.vvp"]' in text and (tmp_path / "rumle_cosim.vvp").is_symlink()
     assert ".param x1=-460.2300 x2=" in text and " lag=4.6\n" in text
     with pytest.raises(ValueError, match="absent"):
-        agree.set_parameters(text, {"absent": "1"})
+        decks.set_parameters(text, {"absent": "1"})
 
 
 def test_failed_simulation_log_fails():
     with pytest.raises(agree.SimulationError):
-        agree.check_log(CASES / "agree_failed.log", 0)
+        decks.check_log(CASES / "agree_failed.log", 0)
     with pytest.raises(agree.SimulationError):
-        agree.check_log(CASES / "agree_reset.log", 1)
-    assert "trstn" in agree.check_log(CASES / "agree_reset.log", 0)
+        decks.check_log(CASES / "agree_reset.log", 1)
+    assert "trstn" in decks.check_log(CASES / "agree_reset.log", 0)
 
 
 # MODEL LOG
@@ -332,3 +332,14 @@ def test_garbled_or_missing_model_log_fails(tmp_path):
     found = model_log(CASES / "agree_model_log.txt")
     with pytest.raises(ValueError, match="against"):
         agree.compare(found, model_log(short))
+
+
+def test_model_block_decks_are_filled():
+    from rumle import model
+    root = Path(__file__).parent.parent
+    for name in model.BLOCKS:
+        text = decks.fill(root / model.BLOCKS[name], Path("/h/header.spice"), Path("/n/cells.spice"))
+        assert text.splitlines()[0].startswith("RUMLE model block run")
+        assert '.include "/h/header.spice"' in text and '.include "/n/cells.spice"' in text
+    with pytest.raises(ValueError):
+        decks.fill(root / "bench/convert.sp", Path("/h/header.spice"), Path("/n/cells.spice"))

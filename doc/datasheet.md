@@ -13,12 +13,12 @@ The core (both bootstrapped switches and the comparator) is drawn by `layout/rum
 | VDDA, VSSA, VDDD, VSSD | supply | 1.7 to 1.9 V |
 | CLK | in | 6.4 MHz, 45 to 55% duty |
 | PD | in | high powers down; asynchronous assert, synchronous release |
-| TEST_EN, CAP_SEL[2:0] | in | test mode and capacitor select, changed only in power-down (test mode is not built yet) |
+| TEST_EN, CAP_SEL[2:0] | in | test mode and capacitor select (0 to 4 select C8 to C4, 5 to 7 none), changed only in power-down |
 | ERR9..ERR5[7:0] | in | bit errors of C8 to C4, signed, 1/16 LSB |
-| DOUT[13:0] | out | 16 D + 8 - T(n) plus the error words of the bits that are set, saturated to 0 and 16383 |
+| DOUT[13:0] | out | normal mode: 16 D + 8 - T(n) plus the error words of the bits that are set, saturated to 0 and 16383. Test mode: the signed result below |
 | DRDY | out | high for one cycle when DOUT is new |
-| OVR | out | set when DOUT clips, or when D is 0 or 1023 and every repeat agreed with the last decision |
-| TPH | out | test phase (low until test mode is built) |
+| OVR | out | set when DOUT clips, or when D is 0 or 1023 and every repeat agreed with the last decision. In test mode, set when the search ended at either limit with every repeat agreeing |
+| TPH | out | side of a test result, 0 for the P side and 1 for the N side; low in normal mode |
 
 DOUT, DRDY, OVR and TPH are held low in power-down.
 
@@ -39,6 +39,32 @@ At PD release the controller rail comes up first, RSTN rises after the reset del
 | reset delay, PD falling to RSTN rising (ns) | 509 | 798 | 341 | powercell bench |
 | rail within 2% of VDDD (ns) | 50 | 69 | 42 | powercell bench |
 | margin of the rail before RSTN (ns) | 459 | 729 | 299 | powercell bench (own row rail_before_reset) |
+
+## Test mode
+
+Test mode measures the errors of C8 to C4 so that the tester can write them into ERR9 to ERR5. With TEST_EN high, every conversion tests the capacitor that CAP_SEL selects on one side, and the side alternates from one conversion to the next, starting with the P side after power-down release.
+
+| cycles | action |
+|---|---|
+| 0 to 5 | SAMPLE high. On the side under test the selected capacitor has both halves at VREF, and every lower capacitor and the dummy have both halves at 0. Higher capacitors and the other side are in the reset state. |
+| 6 | The switch opens. |
+| 7 | The side under test swaps: the selected capacitor goes to 0 and the lower capacitors and the dummy go to VREF. |
+| 7 to 10 | Idle, while the 512-unit step settles. |
+| 11 to 15 | A 5-bit search on single halves of C4 to C0 of the other side, in steps of 8, 4, 2, 1 and 0.5 LSB. |
+| 16 to 31 | Sixteen repeats of the residue, counted as in normal mode. |
+
+The result is DOUT = 16 s - 248 - T(n) as a 14-bit two's complement number, where s is the 5-bit search code. It is the top-plate difference after the swap in 1/16 LSB, within +/-16 LSB, and holds the input, the comparator offset and the test charge. Error words are not added in test mode.
+
+A pair is a P-side test followed by an N-side test at the same input. The N-side result minus the P-side result is twice the error of the selected capacitor plus the errors of the capacitors above it, so the errors follow from C8 down by the halving recursion of "Statistical estimator for simultaneous noise and mismatch suppression in SAR ADC" (Banerjee and Sanyal), section "Estimation of capacitor mismatch and noise", equation 6. An error word is the capacitor's deviation from its nominal share of its own side's array, summed over both sides, in 1/16 LSB, and is positive for a capacitor above its share. A scale error common to every unit is a gain error, which test mode cannot see and the converter does not need.
+
+The tester's procedure is `rumle/tester.py`:
+
+- Convert a zero input 16 times in normal mode with the error words at 0, and take the mean output as the offset.
+- In test mode, hold the input at minus that offset and step a shared dither over 4 LSB from one pair to the next, 16 pairs for each of C8 to C4.
+- Reject a pair whose search ended at a limit with every repeat agreeing (OVR set). If every pair of a capacitor is rejected, the input is off centre, and the tester reports it instead of writing words.
+- Average the pair differences, solve the errors from C8 down, and round them to 8-bit words.
+
+The centring keeps the comparator offset out of the +/-16 LSB search range, which then holds only the capacitor errors, the centring remainder and the dither.
 
 ## Performance
 

@@ -82,3 +82,21 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **Controller outputs stayed unknown.** d_cosim sets an input that starts at 0 without an event, so the asynchronous reset never saw a falling edge. The wrapper drives a falling reset edge in the first picoseconds, as a rail that powers up with RSTN low would.
 - **Power figure failed in the sine bench.** `linearize` runs every netlist `.meas` again on its own plot, and a `param` measure then fails. The power is measured in the control block before `linearize`, and the power-down bench uses a plain `.tran` with no control block.
 - **The sequence slipped one cycle in the sine run at fast_hot (max error 2.09 LSB).** The clock's input bridge had two thresholds, and a time point inside the 0.2 ns edge made the controller's clock go 0 to x to 1, which Verilog counts as two rising edges. Every input bridge now has a single threshold at half the supply.
+- **Icarus has no unpacked arrays as subroutine ports.** The controller testbench first passed the capacitor weights of a side to one function, and Icarus 13 refused it. Each side now has its own function.
+
+## Model
+
+- **Icarus 13 rejected the first model.** It has no associative arrays, no inout function arguments and no unpacked arrays as subroutine ports, and a `case` on a string compiles but fails in vvp ("%cmp/u operand width mismatch"). The model compares strings in if chains and keeps its random state in module variables.
+- **The noise run saved no data.** A `save` list also limits what `.noise` keeps, so the noise vectors are saved by name, as in the comparator bench.
+- **Inner nets of the extracted core are flat.** signoff does not rename probes in a command bench's own deck, so the model's noise run probes `v(xcore.xcmp_lp)`.
+- **Sampling terms from 16 held samples.** A sine fit alone leans on the harmonics with 16 phases (0.06 LSB rms left on a synthetic cubic), so the phase is fitted together with the cubic.
+- **Model run time.** A function call per half capacitor at every comparison took 11 s for 2064 conversions. Comparing bit vectors with the state at the opening takes 6 s and gives the same log.
+- **The largest calibration error, 0.12 LSB, is on the same dies at every corner** (seeds 8, 17 and 18), so it comes from the die and not from the noise. Each test is resolved on single halves of C4 to C0 of the other side, and an up step uses the B half while a down step uses the A half, so averaging over the dither keeps half of each B-minus-A difference. Noise-free readings of seed 17's C8 pairs give 0.41 LSB against a true 0.26 LSB, and the 16 noisy pairs add 0.07 LSB.
+- **A pair also carries the ratio of the two sides' totals.** With 9 units between the sides, a planted error read 1.540 against 1.500 LSB. At 3% unit sigma this is about 0.1% of a reading.
+- **R1 at 0.60 LSB misses (59.7 dB, `make records`).** With the table fixed at 0.33 LSB, the estimate error grows with the noise. A noise of 0.30 LSB also gives a little less than 0.33 LSB (64.8 against 65.2 dB), because the repeats agree more often and the estimate clips at +/-0.81 LSB.
+- **The first R10 record kept the drawn offsets.** Only 17 of 20 dies saturated, because offsets of -4.2 to -5.8 LSB pulled the 21 LSB input back inside the search range on the other three. The record now runs with no offset, and all 20 dies report saturation.
+
+## Agreement with the model
+
+- **The first read rejected every conversion.** Crossings taken from the 5 ns grid of `linearize` are off by up to 1.25 ns, so a switch opening could fall just before the clock edge that caused it. The agree bench now takes the nearest edge within 5 ns, and reads every level 10 ns before an edge, where the grid holds only settled points.
+- **Input steps inside a hold.** The 3 fF coupling from each input to its top plate moves the residue by about 3.2e-4 of an input step, 0.08 LSB for a 255 LSB step. The power cell's reset delay (0.34 to 0.80 us) moves the first conversion by several cycles between corners, so fixed step times land in different cycles at each corner. The agree bench finds the delay first with a short run of the power cell, steps each input in cycle 2 of its own conversion, and fails if the input moves between three cycles before the opening and the result.

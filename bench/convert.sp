@@ -54,9 +54,9 @@ Crail VDDD_SW 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(srcp) v(srcn) v(sample) v(drdy) v(ovr) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+save v(srcp) v(srcn) v(sample) v(clkc) v(xadc.topp) v(xadc.topn) v(drdy) v(ovr) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 5n 36u
 linearize
-wrdata convert_waves.txt v(srcp) v(srcn) v(sample) v(drdy) v(ovr) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata convert_waves.txt v(srcp) v(srcn) v(sample) v(clkc) v(xadc.topp) v(xadc.topn) v(drdy) v(ovr) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
 .end

@@ -30,8 +30,10 @@ signoff/rumle.toml`` in CI.
        on all 26 comparisons (0.21 LSB rms at 0.52 LSB noise, and the 0.8 LSB
        bound beats 0.5 LSB at 0.6 LSB noise). ``tests/test_table.py`` checks that
        the table is antisymmetric and ends at the bound: entry 0 is +16R and
-       entry 16 is -16R, with the sign that R2 fixed. The model SNDR sweep over
-       noise comes with the model, which is not built yet.
+       entry 16 is -16R, with the sign that R2 fixed. ``make records`` runs the
+       model over 20 seeds at tt with the noise forced and the table fixed:
+       64.9, 64.3, 61.5 and 59.7 dB at 0.30, 0.40, 0.52 and 0.60 LSB, so the
+       0.52 LSB ceiling holds 61 dB and 0.60 LSB does not.
    * - R2
      - major
      - The reference subtracts the estimate of DAC minus input, while the count of
@@ -43,7 +45,10 @@ signoff/rumle.toml`` in CI.
      - Covered now: ``tests/test_ctrl.py`` runs the controller RTL in Icarus and
        checks that 12 ones after code 300 give 16 D + 8 + 4, above 8 ones, and
        that noise-free conversions of a behavioural DAC track the input within
-       0.85 LSB. The test-mode sign comes with the solver, which is not built yet.
+       0.85 LSB. In test mode the same bench plants +2 units on each half of
+       C8 of the P side, and the pair (N-side minus P-side) reads +2 LSB.
+       ``tests/test_tester.py`` checks that a C8 pair of 2 LSB gives ERR9 = +16
+       and that swapping the sides gives -16.
    * - R3
      - major
      - A plain StrongARM's noise spreads about 2.2 times from slow_cold to
@@ -70,25 +75,30 @@ signoff/rumle.toml`` in CI.
        duty the C8 step could leave 1.4 LSB on the top plate.
      - A 65 ns settling budget, a C8 driver of 2.5 kohm or less, an idle cycle
        after the test swap, and DC inputs at plus and minus 255.7 LSB.
-     - Covered now: the settling bench (C8 both ways at slow_cold with 45% duty,
-       own figure) and dc_linearity at the 255.7 LSB inputs. The test swap comes
-       with test mode, which is not built yet.
+     - Covered now: the settling bench (C8 both ways and the 512-unit test swap
+       at slow_cold with 45% duty, own row dac_settling) and dc_linearity at the
+       255.7 LSB inputs. The controller gives the swap four idle cycles (7 to
+       10) before the search, and the agree bench runs a C8 pair and a C4 pair
+       on the transistors against the model (own row test_agreement).
    * - R6
      - major
      - The table's bias for a fixed residue and the errors of the search halves
        repeat in every measurement of a capacitor, so averaging does not remove
        them.
      - The tester steps a shared input dither over 4 LSB between pairs.
-     - Not built yet: model_calibration at slow_cold and a recorded run at
-       0.30 LSB noise come with the model.
+     - model_calibration at every corner in signoff (0.12 LSB at worst over 20
+       seeds), and ``make records`` at slow_cold with the noise forced to
+       0.30 LSB (0.12 LSB).
    * - R7
      - major
      - Noise-free transistor runs put every count at 0 or 16, so a quantised
        agreement figure reads only 0, 1 or 2 LSB.
      - The agree bench compares code plus residue, and the DC inputs leave the
        final residue 0.2 LSB from a decision level.
-     - Not built yet: the agree bench and its measurement tests. The convert
-       bench already uses the six inputs that leave 0.2 LSB.
+     - model_agreement in signoff, from the agree bench, which compares code
+       plus the residue read on TOPP and TOPN. ``tests/test_agree.py`` checks
+       that an injected 0.4 LSB offset reads 0.4 and that a garbled waveform or
+       model log fails.
    * - R8
      - minor
      - DOUT = 16 D - T leaves out the dummy's half LSB, so a valid input at code
@@ -110,7 +120,11 @@ signoff/rumle.toml`` in CI.
        every error word reads 0 with no flag.
      - The tester holds the inputs near VCM, the solver rejects saturated
        searches, and the model draws a comparator offset.
-     - Not built yet: the solver and model cases come with test mode.
+     - ``tests/test_tester.py``: a 21 LSB input saturates every pair and the
+       solver raises an error instead of writing words, and a saturated pair is
+       rejected, not averaged. ``make records``: 20 of 20 model dies at 21 LSB
+       without centring report saturation. The model draws an offset per die
+       from the offset bench's sigma.
    * - C1
      - major
      - The plan puts the extracted core in one row of its own configuration
@@ -127,7 +141,8 @@ signoff/rumle.toml`` in CI.
        but under the 0.33 LSB floor of comparator_window at slow_cold and
        fast_hot, and that row is on the pending list. The own row layout_offset
        in ``signoff/core.toml`` holds the extracted trip point within 1 mV. The
-       model's block runs come with the model.
+       model's block runs (noise, hold capacitances and sampling) and the agree
+       bench simulate the extracted core too.
    * - C2
      - major
      - Code plus residue equals the sampled input whatever the comparator
@@ -137,7 +152,9 @@ signoff/rumle.toml`` in CI.
        offset hides in the same way.
      - The agreement figure adds the amount by which the transistor residue lies
        beyond plus or minus 0.5 LSB, so a wrong code counts as disagreement.
-     - Not built yet: the agreement part on the pending list carries this rule.
+     - The agree bench adds the amount by which the transistor residue lies
+       beyond 0.5 LSB. ``tests/test_agree.py`` checks that a code 1 LSB low
+       with the residue 1 LSB high counts.
 
 Review of the first converter
 -----------------------------
@@ -175,7 +192,9 @@ is not built yet.
      - The tester centres test mode on the offset that it measures, so the
        search needs no offset bound. The offset is still measured.
      - The offset bench, and the own row comparator_offset (sigma of 8 mismatch
-       samples at tt, 15 mV or less) in signoff.
+       samples at tt, 15 mV or less) in signoff. ``make records`` puts every
+       model die's offset at +4 sigma (38 mV): no die saturates, and the
+       calibration error is 0.13 LSB.
    * - R13
      - major
      - At ff and 1.9 V the boosted devices see 1.96 V and more, above the kit's

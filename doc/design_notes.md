@@ -100,3 +100,13 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
 - **The first read rejected every conversion.** Crossings taken from the 5 ns grid of `linearize` are off by up to 1.25 ns, so a switch opening could fall just before the clock edge that caused it. The agree bench now takes the nearest edge within 5 ns, and reads every level 10 ns before an edge, where the grid holds only settled points.
 - **Input steps inside a hold.** The 3 fF coupling from each input to its top plate moves the residue by about 3.2e-4 of an input step, 0.08 LSB for a 255 LSB step. The power cell's reset delay (0.34 to 0.80 us) moves the first conversion by several cycles between corners, so fixed step times land in different cycles at each corner. The agree bench finds the delay first with a short run of the power cell, steps each input in cycle 2 of its own conversion, and fails if the input moves between three cycles before the opening and the result.
+
+## Repeats and memory
+
+- **Repeats of a residue near the threshold disagreed in noise-free runs.** The input couples to the held top plates through the core's wiring (3.0 fF from VINP to TOPP and from VINN to TOPN), so the top-plate difference follows the input difference after the opening by 257, 312 and 380 ppm at slow_cold, tt and fast_hot (a scratch sine conversion at slow_cold, the convert bench's feedthrough_ppm at tt and fast_hot). Over the repeats of the test sine that is up to 0.17 LSB at tt and 0.21 LSB at fast_hot. The model carries it as the input's change since the opening times the coupling over the side's total capacitance at every comparison, with the coupling from its hold run (3.0 fF at every corner).
+- **No memory in the comparator or the SR latch.** Ramped up and down in 20 uV steps, the trip points agree to 0.01 mV at every corner and in 8 mismatch samples, and a 1 uV ramp both ways at slow_cold found the same trip. With a still input, the top plates move 0.0004 LSB or less over the sixteen repeats (agree bench and convert bench). The own rows comparator_memory and repeat_drift hold both under 0.02 LSB.
+- **Decisions settle well before the registering edge.** At slow_cold, Q settles 21 to 26 ns after the falling CLKC edge for inputs 1 to 15 uV from the trip, against a low phase of 70.3 ns at 55% duty.
+- **Some repeats disagree only because of the simulator's tolerance.** With a 5 ns step and the default reltol, a moving input made one repeat decide against a residue 0.06 LSB past the trip in a two-conversion scratch run. reltol=1e-4 or a 0.1 ns maximum step cured it at twice the run time, so the counts between 1 and 15 in the sine run overstate the band. The sine bench keeps the default tolerance, because the stricter one would put it near 40 minutes.
+- **The convert bench's input steps fall inside the previous conversion.** Each input changes ten cycles before the earliest start of its conversion, which lands in the repeats at tt and fast_hot and just before the first repeat at slow_cold. The step moves that residue by the feedthrough, up to 0.1 LSB for a 255 LSB step, which the convert bench's drift figure shows and then removes by a fit (drift_rest_lsb). The agree bench finds the reset delay first and steps each input in cycle 2 of its own conversion.
+- **ngspice stopped with "timestep too small" at the last point of a 2.7 or 2.75 us run** in the offset bench's fine ramps. They now end at 2.6 us.
+- **The test swap dips the top plate.** The C8 pull-down is faster than the pull-ups of the lower caps, so the top plate of the side under test drops by 0.87 V for about 2 ns and reaches 0.03 V at slow_cold (settling bench, swap_low_v). The swap error at the first comparison is below 1e-6 LSB.

@@ -244,3 +244,58 @@ is not built yet.
        probe nets only.
      - The layout fault core_dp_stub in the faults check of
        ``signoff/core.toml``.
+
+Review of the extracted core
+----------------------------
+
+The drawn core and the plan for test mode, the solver, the model and the
+agreement were read in the same way. R20 came from the noise-free sine run on
+the extracted core, and R21 and R22 from working the plan's equations and the
+measured gains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R20
+     - major
+     - Noise-free repeats of a residue near the threshold did not all agree in
+       the sine run (9, 4 and 5 of 32 conversions at tt, slow_cold and
+       fast_hot), so the repeats might not be independent trials, and a model
+       with independent noise would not show it.
+     - Traced with short runs: the input couples 3.0 fF onto each held top
+       plate, so the residue follows 257 to 380 ppm of the input's change
+       after the opening (up to 0.21 LSB over the sine's repeats). The
+       comparator and SR latch show no memory (trip points ramped both ways
+       agree to 0.01 mV), nothing builds up over the repeats (0.0004 LSB), and
+       the decisions settle 45 ns before the registering edge at slow_cold.
+       Part of the sine's disagreement is the simulator's tolerance. The model
+       carries the feedthrough from its hold run and no memory.
+     - Own rows comparator_memory (offset bench, hysteresis) and repeat_drift
+       (convert bench, drift left after the feedthrough) at every corner in
+       signoff. The model's block run prints c_feed_ff.
+   * - R21
+     - major
+     - Test mode compares capacitors only with each other, so against the
+       nominal capacitance of the reference's equation 5 a correct solver
+       misses by the array's common scale error, 0.34 LSB sigma on ERR9.
+     - An error word is the capacitor's deviation from its nominal share of its
+       own side's array, summed over both sides, and a common scale is gain.
+     - ``tests/test_tester.py``: +1% on every unit gives five zero words, and
+       the share errors of planted capacitors are recovered in both orders.
+       model_calibration judges the words against that share (0.12 LSB at
+       worst over 20 seeds at every corner).
+   * - R22
+     - minor
+     - At the measured gains (1.0137 to 1.0211) some of the convert bench's
+       inputs leave the final residue within 0.05 LSB of a decision level, so
+       a decision can flip between the model and the transistors.
+     - The agree bench chooses each input from the model's gain at the corner,
+       midway between two decision levels, and prints each input's distance.
+     - model_agreement in signoff, and ``tests/test_agree.py`` for the chooser
+       at known gains.

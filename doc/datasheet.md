@@ -2,7 +2,7 @@
 
 RUMLE converts a differential input of up to 2 VREF alpha peak-to-peak (about 2.36 Vpp at the typical corner) at 200 kS/s from a 6.4 MHz clock. Each conversion takes 32 clock cycles: six of sampling, ten decisions, and sixteen repeated comparisons of the residue. DOUT is a 14-bit word in 1/16 LSB, where 1 LSB is 2.34375 mV at the input.
 
-The core (both bootstrapped switches and the comparator) is drawn by `layout/rumle_core.py`, passes DRC and LVS in `signoff run signoff/core.toml`, and is simulated as its extraction (devices and wiring capacitance) in every converter bench. The DAC, SR latch and power cell are not drawn and are simulated from their schematics with junction areas and estimated wire loads, and the controller RTL is co-simulated in Icarus through d_cosim. The real-number model is not built yet. The run that gave each figure is named beside it, and a "sim" run is `signoff sim signoff/rumle.toml BENCH --corner ...`.
+The core (both bootstrapped switches and the comparator) is drawn by `layout/rumle_core.py`, passes DRC and LVS in `signoff run signoff/core.toml`, and is simulated as its extraction (devices and wiring capacitance) in every converter bench. The DAC, SR latch and power cell are not drawn and are simulated from their schematics with junction areas and estimated wire loads, and the controller RTL is co-simulated in Icarus through d_cosim. The real-number model runs the same controller RTL in Icarus and takes its parameters from block runs on the extracted core at each corner. The run that gave each figure is named beside it, and a "sim" run is `signoff sim signoff/rumle.toml BENCH --corner ...`.
 
 ## Pins
 
@@ -76,8 +76,8 @@ Every figure is from the extracted core.
 | DC inputs from the best-fit line (LSB) | 0.76 | 0.73 | 0.42 | convert bench |
 | first conversion after release, from that line (LSB) | 0.51 | 0.09 | 0.32 | convert bench |
 | DC inputs, worst of 6 mismatch samples (LSB) | 1.15 | | | convert bench |
-| sine, largest error from the best-fit sine (LSB) | 0.69 | 0.83 | 0.86 | sine bench |
-| sine, rms error from the best-fit sine (LSB) | 0.44 | 0.50 | 0.46 | sine bench |
+| sine, largest error from the best-fit sine (LSB) | 0.69 | 0.83 | 0.85 | sine bench |
+| sine, rms error from the best-fit sine (LSB) | 0.44 | 0.50 | 0.47 | sine bench |
 | sampling error of the held sine (LSB rms) | 0.0063 | 0.0043 | 0.0039 | sampler bench |
 | the same, worst of 8 mismatch samples (LSB rms) | 0.0073 | | | sampler bench |
 | switch on-resistance over 0.3 to 1.5 V (ohm) | 103 to 113 | 95 to 106 | 116 to 127 | sampler bench |
@@ -86,12 +86,16 @@ Every figure is from the extracted core.
 | comparator decision on 0.1 LSB (ns) | 13.9 | 20.6 | 15.1 | comparator bench |
 | comparator energy per decision, core's VDDA (fJ) | 426 | 312 | 886 | comparator bench |
 | largest device voltage in the comparator (V) | 1.91 | 1.82 | 2.01 | comparator bench (own row comparator_stress, not met at fast_hot) |
-| comparator trip point without mismatch (mV) | -0.125 | -0.125 | -0.125 | offset bench, core run (own row layout_offset) |
+| comparator trip point without mismatch (mV) | -0.12 | -0.20 | -0.02 | offset bench, core run (own row layout_offset) |
+| comparator hysteresis, up-ramp minus down-ramp trip point (mV) | 0.01 | 0 | 0.01 | offset bench (own row comparator_memory) |
 | comparator offset sigma, 8 mismatch samples (mV) | 9.5 | | | offset bench |
+| input feedthrough onto the held top plates (ppm of the input change) | 312 | | 380 | convert bench |
+| top-plate drift over the repeats, feedthrough removed (LSB) | 0.0003 | 0.0004 | 0.0007 | convert bench (own row repeat_drift) |
+| DAC error at the first comparison after the test swap (LSB) | | 1.9e-7 | | settling bench |
 | analog power at 200 kS/s, VDDA + VREF (uW) | 4.93 | 4.82 | 6.83 | sine bench |
 | power-down current, VDDA + VDDD + VREF (uA) | 0.002 | 0.002 | 0.043 | powerdown bench |
 
-Every figure of this table is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the trip point, which is from `signoff run signoff/core.toml` (the "core run"). The offset samples at tt read 4.6, -9.1, -1.1, -11.6, 8.1, 13.6, -11.4 and -5.1 mV (mean -1.5 mV). At ff, 1.9 V and -40 C the comparator reads 0.290 LSB of noise and 2.02 V of device stress (comparator bench, own rows comparator_noise_ff_cold and comparator_stress_ff_cold, both open).
+Every figure of this table is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the trip point, which is from `signoff run signoff/core.toml` (the "core run"). The offset samples at tt read 4.51, -9.18, -1.14, -11.74, 8.15, 13.65, -11.31 and -5.08 mV (mean -1.5 mV), with a hysteresis of 0 or 0.01 mV each. The convert bench reads the feedthrough only where one of its input steps falls in the repeats, which is not the case at slow_cold. At ff, 1.9 V and -40 C the comparator reads 0.290 LSB of noise and 2.02 V of device stress (comparator bench, own rows comparator_noise_ff_cold and comparator_stress_ff_cold, both open).
 
 ### Core layout
 
@@ -101,9 +105,42 @@ The switches sit in one row under a shared channel, mirrored about the core's ax
 
 ![core layout](core_layout.png)
 
+## Model
+
+The real-number model (`model/rumle_analog_model.sv`) samples the input with the sampler's nonlinearity and kT/C, moves each top plate by charge conservation over 1024 unit capacitors a side, each drawn with 3% sigma per die, adds the input's feedthrough onto the held plates, and compares with Gaussian noise on every comparison and an offset drawn per die. The controller is the RTL of the converter. `python3 -m rumle.model` (the model bench) first runs three block decks on the extracted core at the corner: the comparator's noise as the comparator bench estimates it, an .ac of the core and both DACs in hold for the capacitances and the feedthrough, and 16 held samples of the test sine for the sampling terms. The comparator offset sigma is the offset bench's 9.5 mV, because a mismatch run takes a bench of its own.
+
+Each of 20 dies then goes through the tester's procedure, and converts 1024 samples of the 2.0 Vpp sine at 93.75 kHz from a start phase drawn per die, with its solved error words. The SNDR is taken by a sine fit. 93.75 kHz visits only 32 phases at 200 kS/s, so the SNDR is also given for 479 cycles in 1024 conversions.
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| SNDR after calibration, median of 20 dies (dB) | 65.17 | 65.01 | 65.24 | model bench (row model_sndr) |
+| the same, lowest die (dB) | 63.98 | 63.93 | 64.46 | model bench |
+| the same at 479 cycles in 1024 conversions, median (dB) | 65.20 | 65.05 | 65.20 | model bench |
+| largest error of a recovered word over 20 dies (LSB) | 0.120 | 0.120 | 0.120 | model bench (row model_calibration) |
+| dies whose calibration saturated | 0 | 0 | 0 | model bench (own row model_saturated) |
+| comparator noise (LSB rms) | 0.331 | 0.314 | 0.322 | model bench, noise run |
+| attenuation alpha | 0.9839 | 0.9867 | 0.9803 | model bench, hold run |
+| unit capacitor (fF) | 9.25 | 11.24 | 7.52 | model bench, hold run |
+| fixed top-plate capacitance of a side (fF) | 154.7 | 155.6 | 154.3 | model bench, hold run |
+| input feedthrough capacitance (fF) | 3.01 | 3.00 | 3.02 | model bench, hold run |
+| sampling terms a2 (1/V) and a3 (1/V2) | 3.0e-6, -6.4e-5 | 1.9e-6, -4.3e-5 | 3.1e-6, -2.3e-5 | model bench, sampling run |
+| model against transistors, six DC inputs (LSB) | 0.021 | 0.058 | 0.058 | agree bench (row model_agreement) |
+| model against transistors, C8 and C4 test pairs (LSB) | 0.005 | 0.004 | 0.009 | agree bench (own row test_agreement) |
+
+The largest calibration error is the same at every corner, because it belongs to the same dies (seeds 8, 17 and 18). The search of a test moves B halves up and A halves down, and their difference is only partly averaged by the dither. The agree bench converts six DC inputs and a C8 and a C4 test pair on the transistors and with the model without noise, each input chosen from the model's gain at the corner to lie midway between two decision levels, and compares code plus the residue read on TOPP and TOPN, adding any part of the transistor residue beyond 0.5 LSB.
+
+The records below are the benches of `bench/records.toml`, run one at a time as `make records` runs them, on 20 dies each.
+
+| record | result |
+|---|---|
+| comparator noise forced to 0.30, 0.40, 0.52 and 0.60 LSB at tt, table fixed | SNDR 64.85, 64.32, 61.50 and 59.75 dB, largest word error 0.120, 0.120, 0.156 and 0.175 LSB |
+| slow_cold with the noise forced to 0.30 LSB | largest word error 0.120 LSB |
+| every die's offset at +4 sigma (38 mV), tt | largest word error 0.126 LSB, no die saturated, SNDR 65.19 dB |
+| test input of 21 LSB without centring and without offset, tt | 20 of 20 dies reported saturated; uncalibrated SNDR 62.15 dB median |
+
 ## Notes
 
-- The residue estimate is read from a 17-entry table generated by `rumle/table.py` for 0.33 LSB of comparator noise at the comparator (0.34 code LSB with alpha 0.97), the extracted comparator's figure at tt, bounded to 0.8 LSB. Transistor runs are noise-free, yet the sixteen repeats of a residue that lies close to the threshold do not all agree, so the inner entries of the table are read as well. The cause is not traced yet. Regenerating the table from 0.38 to 0.33 LSB moved the sine's largest error at tt from 0.78 to 0.69 LSB (sine bench, a sim before and the CI run after) and left the nominal DC figures unchanged.
+- The residue estimate is read from a 17-entry table generated by `rumle/table.py` for 0.33 LSB of comparator noise at the comparator (0.34 code LSB with alpha 0.97), the extracted comparator's figure at tt, bounded to 0.8 LSB. Transistor runs are noise-free, yet in the sine run the sixteen repeats of a residue close to the threshold do not all agree. The input couples about 3 fF onto each held top plate, so the residue follows 312 ppm (tt) of the input's change after the opening, up to 0.2 LSB over the sine's repeats, and part of the rest is the simulator's tolerance. The comparator shows no memory (hysteresis 0.01 mV or less), and the model carries the feedthrough. The design notes give the runs.
 - The gain is 1/alpha: the top plate is attenuated by its parasitics, so the DAC steps are alpha times their nominal size and a code LSB at the input is alpha times 2.34375 mV.
 - DAC settling at slow_cold with 45% clock duty: the C8 halves stepping down and up leave 4.3e-5 and 2.0e-6 LSB on the top plates at the comparator's clock edge (settling bench, sim at slow_cold).
 - The device voltage figures take VDS, VGS to either diffusion and the body junction, which the kit bounds at 1.95 V for its 1.8 V devices. Gate to body is left out, because a bootstrapped NMOS switch carries about 3 V there by design.
@@ -112,7 +149,7 @@ The switches sit in one row under a shared channel, mirrored about the core's ax
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no locked corner covers, from `bench/crossings.toml`, outside CI, with the extracted core. The table below is from one run of that target on this design.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that no locked corner covers, from `bench/crossings.toml`, outside CI, with the extracted core. The table below is from one run of that target before the offset bench gained its down ramp and 20 uV step and the settling bench its test swap, so its trip points are on the earlier 0.25 mV grid. It has not been run again since.
 
 | crossing | process, supply, temperature, R and C | switch stress (V) | sampling (LSB rms) | Ron (ohm) | noise (LSB) | decision (ns) | trip point (mV) | settling (LSB) | reset delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -129,7 +129,7 @@ Each of 20 dies then goes through the tester's procedure, and converts 1024 samp
 
 The largest calibration error is the same at every corner, because it belongs to the same dies (seeds 8, 17 and 18). The search of a test moves B halves up and A halves down, and their difference is only partly averaged by the dither. The agree bench converts six DC inputs and a C8 and a C4 test pair on the transistors and with the model without noise, each input chosen from the model's gain at the corner to lie midway between two decision levels, and compares code plus the residue read on TOPP and TOPN, adding any part of the transistor residue beyond 0.5 LSB.
 
-The records below are the benches of `bench/records.toml`, run one at a time as `make records` runs them, on 20 dies each.
+The records below are from one run of `make records` (the benches of `bench/records.toml`, 20 dies each). The target fails on the record at 0.60 LSB, which misses 61 dB, and that failure is kept as a result.
 
 | record | result |
 |---|---|

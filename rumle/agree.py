@@ -9,12 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, decks, model, waves
+from . import LSB, behaviour, decks, model, table, waves
 
 DECK = "bench/agree.sp"
 RESET_DECK = "bench/agree_reset.sp"
 CONTROLLER = "bench/rumle_controller.inc"
-TABLE = "rtl/rumle_table.svh"
 WAVES_FILE = "agree_waves.txt"
 
 TARGETS = (-460.0, -255.0, -0.5, 0.5, 255.0, 460.0)
@@ -148,20 +147,11 @@ def compare(transistor, model, input_tolerance=0.01):
 
 # TRANSISTOR WAVEFORMS
 
-def read_estimates(path):
-    """T(n) of the controller's table, in 1/16 LSB, for n = 0 to 16."""
-    found = {int(ones): int(value) * (-1 if sign else 1)
-             for ones, sign, value in re.findall(r"5'd(\d+):\s*estimate\s*=\s*(-?)6'sd(\d+);", Path(path).read_text())}
-    if sorted(found) != list(range(17)):
-        raise ValueError(f"{path} holds no complete table of 17 entries")
-    return [found[ones] for ones in range(17)]
-
-
 def expected_word(conversion, estimates):
     """DOUT of a conversion with every error word at 0."""
     if conversion.test_en:
         return (16 * conversion.code - 248 - estimates[conversion.ones]) & WORD_MASK
-    return min(max(16 * conversion.code + 8 - estimates[conversion.ones], 0), WORD_MASK)
+    return behaviour.output_word(conversion.code, conversion.ones, [0] * 5, estimates)[0]
 
 
 def read_conversions(columns, alpha, estimates, sequence=SEQUENCE):
@@ -309,7 +299,7 @@ def agreement(folder, header, netlist, root):
     deck = folder / "agree.sp"
     deck.write_text(fill_deck(root / DECK, values, header, netlist, root, folder))
     decks.simulate(deck, folder / "agree.log")
-    transistor = read_conversions(waves.read_table(folder / WAVES_FILE), alpha, read_estimates(root / TABLE))
+    transistor = read_conversions(waves.read_table(folder / WAVES_FILE), alpha, table.controller_table())
 
     # model without noise, offset or mismatch
     quiet = dict(parameters) | {"noise_v": 0.0, "offset_sigma_v": 0.0, "offset_v": 0.0, "mismatch": 0.0}

@@ -44,6 +44,11 @@ def table(sigma, bound, repeats=REPEATS):
     return entries
 
 
+def controller_table():
+    """The table that the controller holds: the nominal noise at the comparator in code LSB."""
+    return table(SIGMA_COMPARATOR_LSB / ALPHA, BOUND_LSB)
+
+
 def closed_form(ones, sigma, bound, repeats=REPEATS):
     """The same maximum without a search: the probit of the share of ones, clipped to the bound."""
     if ones in (0, repeats):

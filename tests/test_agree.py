@@ -277,12 +277,6 @@ def test_stimulus_follows_the_sequence():
 
 # DECKS AND LOGS
 
-def test_estimates_read_from_the_table():
-    assert agree.read_estimates(CASES / "agree_table.svh") == ESTIMATES
-    with pytest.raises(ValueError):
-        agree.read_estimates(CASES / "agree_table_short.svh")
-
-
 def test_deck_is_filled(tmp_path):
     root = Path(__file__).parent.parent
     values = {"x1": "-460.2300", "xt": "0.4900", "lag": "4.6"}

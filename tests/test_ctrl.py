@@ -29,7 +29,7 @@ def test_every_vector_ran(results):
 
 
 def test_output_sum_and_overflow(results):
-    entries = table.table(table.SIGMA_COMPARATOR_LSB / table.ALPHA, table.BOUND_LSB)
+    entries = table.controller_table()
     forced = [list(map(int, line[1:])) for line in results if line[0] == "forced"]
     assert forced
     for code, ones, *rest in forced:
@@ -111,7 +111,7 @@ def test_pairs_alternate_sides(pairs):
 
 
 def test_word_is_search_level_minus_estimate(pairs):
-    entries = table.table(table.SIGMA_COMPARATOR_LSB / table.ALPHA, table.BOUND_LSB)
+    entries = table.controller_table()
     for pair in pairs:
         for line in pair:
             dout, search, ones = int(line[5]), int(line[7]), int(line[8])

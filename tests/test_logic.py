@@ -1,0 +1,79 @@
+from pathlib import Path
+
+import pytest
+
+from rumle import logic
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_failures_read_from_the_summary_line():
+    assert logic.read_log(CASES / "logic_bench_three.log", logic.BENCH_LINE) == (5238, 3)
+
+
+def test_unknown_bits_read_from_the_reset_line():
+    assert logic.read_log(CASES / "logic_reset_gates.log", logic.RESET_LINE) == (895, 59)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(logic.BenchError, match="cannot read"):
+        logic.read_log(CASES / "logic_bench_garbled.log", logic.BENCH_LINE)
+
+
+def test_missing_line_fails():
+    # a bench that stopped short prints no summary
+    with pytest.raises(logic.BenchError, match="0 'logic_bench' lines"):
+        logic.read_log(CASES / "logic_bench_short.log", logic.BENCH_LINE)
+
+
+def test_line_of_the_other_run_fails():
+    with pytest.raises(logic.BenchError):
+        logic.read_log(CASES / "logic_reset_gates.log", logic.BENCH_LINE)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.read_log(tmp_path / "logic_bench.log", logic.BENCH_LINE)
+
+
+def test_nothing_checked_fails():
+    with pytest.raises(logic.BenchError, match="nothing checked"):
+        logic.read_summary("logic_bench checks=0 failures=0\n", logic.BENCH_LINE)
+
+
+def test_two_summary_lines_fail():
+    with pytest.raises(logic.BenchError, match="2 'reset_test' lines"):
+        logic.read_summary("reset_test samples=9 unknowns=0\nreset_test samples=9 unknowns=0\n", logic.RESET_LINE)
+
+
+def test_figures_printed(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic, "logic", lambda root, folder, netlist: (5238, 3, {"rtl": 2, "gates": 59}))
+    assert logic.main(["--out", str(tmp_path)]) == 0
+    figures = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
+    assert figures == ["failures = 3", "reset_unknowns = 61"]
+
+
+def test_missing_netlist_prints_no_figure(tmp_path, capsys):
+    assert logic.main(["--out", str(tmp_path), "--netlist", "build/absent/rumle_ctrl.v"]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "build/absent/rumle_ctrl.v" in captured.err
+
+
+def test_wrong_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(logic.BenchError, match="kit cell models missing"):
+        logic.kit_models()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(logic.BenchError, match="PDK_ROOT"):
+        logic.kit_models()
+
+
+def test_failed_run_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="exited with 1"):
+        logic.run(["false"], tmp_path / "false.log", tmp_path)
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert logic.main(["--out", str(tmp_path / "absent")]) == 1
+    assert capsys.readouterr().out == ""

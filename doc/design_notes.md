@@ -76,6 +76,12 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
   The converter's rows now run on the extracted core, and comparator_window (0.314 and 0.322 LSB at slow_cold and fast_hot) and comparator_stress (2.01 V at fast_hot) stay open with these attempts.
 
+## Controller
+
+- **No RTL fault found by the logic bench.** The RTL met every check of its first run, so rtl/rumle_ctrl.sv was not changed. We checked that the bench can fail by planting slips in a copy of the RTL, for example a count that leaves out the sixteenth repeat, an error word added for the wrong bit, a swap one cycle late and a side that survives reset. Each one gave failures.
+- **Outputs unknown for two flop delays after RSTN first falls (gate level).** RSTN clears the reset synchroniser, and its output then clears every other flop. With the kit's unit-delay flops, 59 output bits were still unknown when read exactly 2 ns after RSTN fell at power-up, and none 0.5 ns later. They are known once both flops have switched, and the power cell holds the outputs low in power-down, so this is not a fault. The reset test and the logic bench read the outputs 5 ns after RSTN falls.
+- **Kit cell models in Icarus 13.** The gate-level netlist compiles against the kit's primitives.v and sky130_fd_sc_hd.v with `-DFUNCTIONAL -DUNIT_DELAY=#1` and no power pins. The unit delay is placed on the flops and latches only, so the combinational cells switch in zero time.
+
 ## Controller co-simulation
 
 - **ngspice hung at the first step.** The d_cosim bridge to Icarus (ivlng, ngspice 45) maps a port wider than 32 bits wrongly: a 64-bit output word drove only two nodes, and a 59-bit one hung the run. The co-simulation wrapper splits the controller's pins into ports of 32 bits or fewer.

@@ -9,7 +9,7 @@ RTL       := rtl/rumle_ctrl.sv rtl/rumle_table.svh
 all: build
 
 # BUILD
-build: build/rtl/rumle_cosim.vvp build/rtl/rumle_ctrl_gates.sp build/model/rumle_model.vvp layout
+build: build/rtl/rumle_cosim.vvp build/flow/rumle_ctrl.sp build/model/rumle_model.vvp layout
 
 build/rtl/rumle_cosim.vvp: bench/rumle_cosim.sv $(RTL)
 	mkdir -p $(@D)
@@ -20,12 +20,19 @@ build/model/rumle_model.vvp: model/rumle_analog_model.sv model/rumle_model.sv $(
 	mkdir -p $(@D)
 	iverilog -g2012 -I rtl -o $@ model/rumle_analog_model.sv model/rumle_model.sv rtl/rumle_ctrl.sv
 
-build/rtl/rumle_ctrl_gates.v: scripts/synth_ctrl.tcl $(RTL)
-	mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl -l build/rtl/synth.log
+# The controller through the stock flow on sky130hd, run afresh whenever an input changes. The
+# flow's long log is printed only when it fails.
+FLOW_INPUTS := flow/config.mk flow/constraint.sdc flow/export.tcl scripts/flow.sh
 
-build/rtl/rumle_ctrl_gates.sp: build/rtl/rumle_ctrl_gates.v rumle/gates.py
-	$(PYTHON) -m rumle.gates $< $(KIT_CELLS) --name rumle_ctrl_gates --out $@
+build/flow/rumle_ctrl.v: $(FLOW_INPUTS) $(RTL)
+	mkdir -p $(@D)
+	scripts/flow.sh > build/flow/flow.log 2>&1 || { tail -n 40 build/flow/flow.log; exit 1; }
+
+# The flow writes the ports scalars first, so the subcircuit takes the RTL's order back.
+CTRL_PORTS := clk rstn test_en cap_sel err9 err8 err7 err6 err5 q qb sample clkc ap bp an bn dout drdy ovr tph
+
+build/flow/rumle_ctrl.sp: build/flow/rumle_ctrl.v rumle/gates.py
+	$(PYTHON) -m rumle.gates $< $(KIT_CELLS) --name rumle_ctrl --ports "$(CTRL_PORTS)" --out $@
 
 # The core's layout, drawn with the PDK's device generators in Magic.
 layout: build/gds/rumle_core.gds
@@ -83,7 +90,8 @@ crossings: build
 	exit $$status
 
 # Recorded model runs of the design review's cases, outside CI, one at a time with RECORD_JOBS model
-# processes each. The tables are printed even when a run fails, and then the target fails.
+# processes each, then the converter at full scale at fast_hot. The tables are printed even when a
+# run fails, and then the target fails.
 RECORDS     := noise_030 noise_040 noise_052 noise_060 offset_4sigma test_input_21
 RECORD_JOBS ?= 4
 RECORD_DIR  ?= build/records
@@ -98,11 +106,30 @@ records: build
 			> $(RECORD_DIR)/$$bench.log 2>&1 || status=1; \
 		cat $(RECORD_DIR)/$$bench/spec/table.md || status=1; \
 	done; \
+	echo "== fullscale"; \
+	signoff sim -j 1 bench/fullscale.toml fullscale --corner fast_hot --out $(RECORD_DIR)/fullscale \
+		> $(RECORD_DIR)/fullscale.log 2>&1 || status=1; \
+	cat $(RECORD_DIR)/fullscale/spec/fullscale/fast_hot/post.log $(RECORD_DIR)/fullscale/spec/table.md || status=1; \
 	exit $$status
 
-# Datasheet plots from the last signoff run; needs matplotlib, which CI does not install.
-plots:
-	$(PYTHON) -m rumle.plots build/signoff/rumle/spec --out doc
+# Code density of one calibrated die of the model, outside CI, for the DNL and INL plot.
+.PHONY: linearity
+LINEARITY_CORNER ?= tt
+LINEARITY_DIR    ?= build/linearity
+
+linearity: build/model/rumle_model.vvp layout
+	signoff sim -j 1 -D jobs=2 bench/records.toml linearity --corner $(LINEARITY_CORNER) --out $(LINEARITY_DIR)
+	@cat $(LINEARITY_DIR)/spec/linearity/$(LINEARITY_CORNER)/command.log
+
+# Datasheet plots from the spec folders of signoff runs (each bench at each corner in exactly one of
+# them) and from the linearity run; needs matplotlib, which CI does not install. The core's picture
+# is rendered first, so that the plots command can check that it is not blank.
+PLOT_RUNS ?= build/signoff/rumle/spec
+
+plots: build/gds/rumle_core.gds
+	$(PYTHON) layout/render.py build/gds/rumle_core.gds doc/core_layout.png --width 2000 --height 480
+	$(PYTHON) -m rumle.plots $(PLOT_RUNS) --linearity $(LINEARITY_DIR)/spec/linearity/$(LINEARITY_CORNER) \
+		--crossings build/crossings/table.md --layout doc/core_layout.png --out doc
 
 clean:
 	rm -rf build

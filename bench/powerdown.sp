@@ -1,8 +1,8 @@
-RUMLE powerdown: supply current with PD asserted and CLK running, controller as kit cells
+RUMLE powerdown: supply current with PD asserted and CLK running, controller as its routed netlist of kit cells
 .param vdd=1.8 vref=1.2 vcm=0.9
 .param tclk=156.25n
 .include analog/rumle_analog.sp
-.include build/rtl/rumle_ctrl_gates.sp
+.include build/flow/rumle_ctrl.sp
 
 * SUPPLIES
 Vdda VDDA 0 {vdd}
@@ -27,7 +27,7 @@ Xadc VINP VINN VREF PD SAMPLE CLKC AP9 AP8 AP7 AP6 AP5
 + rumle_analog
 
 * CONTROLLER
-* synthesised on sky130_fd_sc_hd, behind the header on VDDD_SW
+* routed by the stock flow on sky130hd, behind the header on VDDD_SW
 Xctrl CLK RSTN 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
@@ -37,7 +37,7 @@ Xctrl CLK RSTN 0 0 0 0 0 0 0 0 0
 + AN8 AN7 AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN9 BN8 BN7
 + BN6 BN5 BN4 BN3 BN2 BN1 BN0 DOUT13 DOUT12 DOUT11 DOUT10 DOUT9
 + DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY OVR TPH
-+ VDDD_SW 0 rumle_ctrl_gates
++ VDDD_SW 0 rumle_ctrl
 
 * CURRENT
 * averaged over ten clock cycles after the first microsecond

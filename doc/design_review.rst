@@ -54,11 +54,12 @@ signoff/rumle.toml`` in CI.
      - A plain StrongARM's noise spreads about 2.2 times from slow_cold to
        fast_hot and leaves the 0.3 to 0.6 LSB window at both ends.
      - Explicit kit capacitors at the integrating nodes and a capacitor tail.
-     - Covered now: comparator_noise at the three corners in signoff. The
-       crossings (ss at 125 C, ff at -40 C and 1.7 V) are ``make crossings``,
-       outside CI, recorded in the datasheet notes. Still open: the first cut
-       has the capacitor tail but no integrating-node capacitors, and spreads
-       1.78 times (0.55 LSB at fast_hot, above the 0.52 LSB budget).
+     - comparator_noise at the three corners in signoff, on the extracted
+       core: 0.314 to 0.331 LSB, a spread of 1.05. The crossings are ``make
+       crossings``, outside CI, in the datasheet. The fix that held is a slow
+       EVAL ramp (R11), not the integrating-node capacitors. The noise sits
+       under the window's 0.33 LSB floor at slow_cold and fast_hot, which
+       comparator_window keeps open (R11).
    * - R4
      - major
      - In power-down the controller stays powered and leaks about 2.6 uA at
@@ -105,15 +106,20 @@ signoff/rumle.toml`` in CI.
        0 clips and an input above full scale reads 16376 with OVR low.
      - DOUT = 16 D + 8 - T(n) + errors, and OVR also when D is 0 or 1023 with
        every repeat agreeing.
-     - Covered now: ``tests/test_ctrl.py`` with D = 0 and 1023, counts 0, 3 and
-       16, and error words of -128, 0 and +127.
+     - logic_bench in signoff: the controller bench on the model runs D = 0
+       and 1023 with counts 0, 3 and 16 and error words of -128, 0 and +127,
+       and inputs beyond both ends of the range. ``tests/test_ctrl.py`` runs
+       the same vectors on the RTL alone.
    * - R9
      - minor
      - Full scale is 2 VREF alpha, short of the specification's 2.4 Vpp.
      - No fix is possible with top-plate sampling and a 1.2 V reference. The
        datasheet gives the measured gain.
-     - Covered now in part: the convert bench prints the gain at every corner.
-       The points at 0.95 of half scale and beyond full scale are not run yet.
+     - The convert bench prints the gain at every corner (1.0137 to 1.0211).
+       ``make records`` runs the full-scale record of ``bench/fullscale.toml``
+       at fast_hot, where the gain is highest: inputs at 0.95 of half scale
+       read 261 and 16123 with OVR low, and inputs at 520 LSB read 0 and
+       16383 with OVR set.
    * - R10
      - minor
      - A steady test input of 21 LSB saturates the 15.5 LSB test search, so

@@ -1,5 +1,5 @@
-"""Command bench logic: the controller's self-checking testbench on the model, and its reset test on
-the RTL and on the gate-level netlist, compiled and run in Icarus."""
+"""Command bench logic: the controller's self-checking testbench on the model and its reset test,
+each on the RTL and on the routed netlist, compiled and run in Icarus."""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import table
 
-NETLIST = "build/rtl/rumle_ctrl_gates.v"
+NETLIST = "build/flow/rumle_ctrl.v"
 KIT_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RTL = ["rtl/rumle_ctrl.sv"]
 BENCH = ["model/rumle_logic_bench.sv", "model/rumle_analog_model.sv"]
@@ -72,7 +72,7 @@ def kit_models():
 
 
 def logic(root, folder, netlist):
-    """(bench checks, failures, {design: unknown bits}) of one run in folder."""
+    """({design: (bench checks, failures)}, {design: unknown bits}) of one run in folder."""
     root, folder = Path(root).resolve(), Path(folder).resolve()
     netlist = root / netlist
     sources = [root / name for name in RTL + BENCH + RESET_BENCH]
@@ -86,7 +86,9 @@ def logic(root, folder, netlist):
     # compile from the project in root, so that a patched copy is what runs
     compile_base = ["iverilog", "-g2012", "-I", root / "rtl"]
     programs = {
-        "bench": compile_base + ["-o", folder / "logic_bench.vvp"] + [root / name for name in BENCH + RTL],
+        "bench_rtl": compile_base + ["-o", folder / "bench_rtl.vvp"] + [root / name for name in BENCH + RTL],
+        "bench_gates": ["iverilog", "-g2012", *GATE_DEFINES, "-o", folder / "bench_gates.vvp",
+                        *[root / name for name in BENCH], *models, netlist],
         "reset_rtl": compile_base + ["-o", folder / "reset_rtl.vvp"] + [root / name for name in RESET_BENCH + RTL],
         "reset_gates": ["iverilog", "-g2012", *GATE_DEFINES, "-o", folder / "reset_gates.vvp",
                         *[root / name for name in RESET_BENCH], *models, netlist],
@@ -94,14 +96,17 @@ def logic(root, folder, netlist):
     for name, command in programs.items():
         run(command, folder / f"{name}_compile.log", folder)
 
-    run(["vvp", "-n", folder / "logic_bench.vvp", f"+table={table_file}"], folder / "logic_bench.log", folder)
-    checks, failures = read_log(folder / "logic_bench.log", BENCH_LINE)
-    unknowns = {}
+    checks, unknowns = {}, {}
     for design in ("rtl", "gates"):
+        log = folder / f"bench_{design}.log"
+        run(["vvp", "-n", folder / f"bench_{design}.vvp", f"+table={table_file}"], log, folder)
+        checks[design] = read_log(log, BENCH_LINE)
         log = folder / f"reset_{design}.log"
         run(["vvp", "-n", folder / f"reset_{design}.vvp"], log, folder)
         unknowns[design] = read_log(log, RESET_LINE)[1]
-    return checks, failures, unknowns
+    if checks["rtl"][0] != checks["gates"][0]:
+        raise BenchError(f"the bench made {checks['rtl'][0]} checks on the RTL and {checks['gates'][0]} on the netlist")
+    return checks, unknowns
 
 
 def main(argv=None):
@@ -115,13 +120,14 @@ def main(argv=None):
         return 1
 
     try:
-        checks, failures, unknowns = logic(Path.cwd(), args.out, args.netlist)
+        checks, unknowns = logic(Path.cwd(), args.out, args.netlist)
     except (BenchError, OSError) as error:
         print(f"logic failed: {error}", file=sys.stderr)
         return 1
-    print(f"* {checks} checks on the model, {failures} failed; unknown output bits after reset: "
-          f"{unknowns['rtl']} on the RTL, {unknowns['gates']} on {args.netlist}")
-    print(f"failures = {failures}")
+    for design, name in (("rtl", "the RTL"), ("gates", args.netlist)):
+        print(f"* {name}: {checks[design][0]} checks on the model, {checks[design][1]} failed; "
+              f"{unknowns[design]} unknown output bits after reset")
+    print(f"failures = {checks['rtl'][1] + checks['gates'][1]}")
     print(f"reset_unknowns = {unknowns['rtl'] + unknowns['gates']}")
     return 0
 

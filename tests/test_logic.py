@@ -47,10 +47,12 @@ def test_two_summary_lines_fail():
 
 
 def test_figures_printed(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(logic, "logic", lambda root, folder, netlist: (5238, 3, {"rtl": 2, "gates": 59}))
+    # failures and unknown bits of the RTL and the netlist add up
+    checks = {"rtl": (5238, 3), "gates": (5238, 7)}
+    monkeypatch.setattr(logic, "logic", lambda root, folder, netlist: (checks, {"rtl": 2, "gates": 59}))
     assert logic.main(["--out", str(tmp_path)]) == 0
     figures = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
-    assert figures == ["failures = 3", "reset_unknowns = 61"]
+    assert figures == ["failures = 10", "reset_unknowns = 61"]
 
 
 def test_missing_netlist_prints_no_figure(tmp_path, capsys):

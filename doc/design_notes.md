@@ -116,3 +116,15 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **The convert bench's input steps fall inside the previous conversion.** Each input changes ten cycles before the earliest start of its conversion, which lands in the repeats at tt and fast_hot and just before the first repeat at slow_cold. The step moves that residue by the feedthrough, up to 0.1 LSB for a 255 LSB step, which the convert bench's drift figure shows and then removes by a fit (drift_rest_lsb). The agree bench finds the reset delay first and steps each input in cycle 2 of its own conversion.
 - **ngspice stopped with "timestep too small" at the last point of a 2.7 or 2.75 us run** in the offset bench's fine ramps. They now end at 2.6 us.
 - **The test swap dips the top plate.** The C8 pull-down is faster than the pull-ups of the lower caps, so the top plate of the side under test drops by 0.87 V for about 2 ns and reaches 0.03 V at slow_cold (settling bench, swap_low_v). The swap error at the first comparison is below 1e-6 LSB.
+
+## Controller flow
+
+The controller goes through the stock flow on sky130hd with `make build` (scripts/flow.sh, settings in flow/config.mk, constraints in flow/constraint.sdc), and the flow bench judges the routed database one corner at a time.
+
+- **The first slow corner was not the slowest.** The flow first repaired against ss at 100 C and 1.6 V. Timed at ss, -40 C and 1.6 V, the same routed design had 0.20 ns of setup slack on the DAC lines instead of 0.72 ns, because the cells are slower cold at that supply. The flow's slow corner is now the cold library, which also covers the locked slow_cold corner.
+- **The power report read 249 uW from 107 annotated pins.** OpenSTA takes a VCD's activity per instance pin, so a dump of the top-level nets alone annotated only the ports, and the other 3446 pins kept the default activity. The activity testbench now dumps every level, and the flow bench fails unless every pin is annotated. The flow bench then reads 64 uW.
+- **The routed netlist lists its ports scalars first.** OpenROAD writes the scalar ports before the buses, so the power-down bench's positional instance would have tied outputs to ground. rumle/gates.py now takes the RTL's port order (`--ports`) and fails if it does not name the module's ports exactly.
+- **SAMPLE read unknown right after DRDY at gate level.** The kit's flops switch after a unit delay, and the activity testbench read SAMPLE in the same nanosecond. It is now read half a cycle later.
+- **No gating check on CLKC.** CLKC is made by a nand2b with CLK on its inverted input, which OpenSTA does not infer as a clock gate, so the timer does not check that `comparing` changes only while CLK is high. We read it by hand at the fast corner: CLK reaches the gate at most 0.20 ns after the pin's edge and `comparing` changes 0.63 ns after it at the earliest, so there is no short low pulse.
+- **The DAC lines have the least setup slack (0.22 ns at the slow corner).** The flow buffers every port with clkdlybuf4s15_1, which takes 1.2 ns of the 4 ns that the DAC settling budget leaves the controller, beside 1.0 ns of clock tree and 1.4 ns from clock to output of the flop.
+- **The power figure has no glitch power.** The kit's models put the unit delay on the flops alone, so every combinational cell settles in zero time and the output sum's adders switch at most once per edge.

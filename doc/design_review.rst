@@ -5,9 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below was worked through as a concrete
 case, and the plan was fixed before the blocks were designed. Cases C1 and C2 came
 from a second reading of the plan, and nothing was simulated for them. The last
-column says which test or run covers each finding today, or which part of the
-design will cover it once that part exists. A "signoff" run is ``signoff run
-signoff/rumle.toml`` in CI.
+column says which test or run covers each finding, and says so where a row that
+covers it is still open. A "signoff" run is ``signoff run signoff/rumle.toml`` in
+CI.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +66,12 @@ signoff/rumle.toml`` in CI.
        ff and 125 C.
      - The power cell has a high-threshold header on the controller rail, output
        clamps, PD gates at every analog block, and a delayed reset at release.
-     - Covered now: powerdown_current at fast_hot with CLK running and the
-       controller as a synthesised netlist of sky130_fd_sc_hd cells, and the wake
-       row for the first conversion after release. The routed netlist replaces
-       the synthesised one once the flow is built.
+     - powerdown_current at fast_hot with CLK running in signoff (0.043 uA),
+       with the controller as its netlist routed by the stock flow on
+       sky130hd (its 1004 logic cells) behind the header, and the wake
+       row for the first conversion after release. The logic bench asserts PD
+       in every cycle of a conversion and checks the outputs and the first
+       conversion after release.
    * - R5
      - major
      - The DAC driver's PMOS has only VREF of gate drive. At slow_cold with 45%
@@ -140,15 +142,13 @@ signoff/rumle.toml`` in CI.
      - Once the core is drawn, its extracted netlist is used in the comparator,
        convert and sine benches and in the block runs that feed the model. Those
        rows stay pending on the layout until then.
-     - Covered in part. The core is drawn, and ``signoff/rumle.toml`` now
-       simulates its extraction in every bench that instantiates it (sampler,
-       comparator, offset, convert, sine, powerdown). The case came true: the
+     - ``signoff/rumle.toml`` simulates the core's extraction in every bench
+       that instantiates it (sampler, comparator, offset, convert, sine,
+       powerdown, settling, agree and the model's block runs). The case came true: the
        extracted comparator reads 0.314 to 0.331 LSB, inside comparator_noise
        but under the 0.33 LSB floor of comparator_window at slow_cold and
        fast_hot, and that row is on the pending list. The own row layout_offset
-       in ``signoff/core.toml`` holds the extracted trip point within 1 mV. The
-       model's block runs (noise, hold capacitances and sampling) and the agree
-       bench simulate the extracted core too.
+       in ``signoff/core.toml`` holds the extracted trip point within 1 mV.
    * - C2
      - major
      - Code plus residue equals the sampled input whatever the comparator
@@ -167,8 +167,7 @@ Review of the first converter
 
 The first converter was read in the same way, with its netlists, benches and CI
 figures. Findings R11 to R19 came from that reading and from a second pass over
-the amended plan. R16 (the controller's own power) belongs with the flow, which
-is not built yet.
+the amended plan.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +225,19 @@ is not built yet.
      - The power cell has its own bench, the offset its own bench, and the
        figure of a narrower DAC driver was dropped.
      - The powercell and offset benches in signoff.
+   * - R16
+     - minor
+     - Power counts VDDA and VREF only. The controller at 6.4 MHz is likely to
+       draw more than the analog half, and no figure of merit can be stated
+       without it.
+     - The flow's power report at tt, with the activity of one conversion,
+       gives the controller's power as an own figure, and the datasheet gives
+       both figures of merit.
+     - The flow bench in signoff prints controller_power_uw from a gate-level
+       run of the routed netlist over one conversion, read with the typical
+       Liberty and the routed parasitics: 64.2 uW at tt, thirteen times the
+       analog power (4.93 uW). The datasheet states the Walden and Schreier
+       figures with the analog power and with the total.
    * - R17
      - major
      - The locked corners put cap high at slow_cold and cap low at fast_hot, so

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from rumle import logic
+
 FLOW = Path("build/flow")
 ODB = FLOW / "rumle_ctrl.odb"
 NETLIST = FLOW / "rumle_ctrl.v"
@@ -155,13 +157,15 @@ def timing(corner, library, root, work):
 
 
 def power(root, work, kit):
-    models = kit / "verilog"
     program = work / "activity.vvp"
     vcd = work / "activity.vcd"
     # The kit's models put the unit delay on the flops alone, so the activity has no glitches.
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program), str(root / TESTBENCH),
-         str(root / NETLIST), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
-        work / "activity_compile.log")
+    try:
+        models = logic.kit_models()
+    except logic.BenchError as error:
+        raise FlowError(str(error)) from None
+    run(["iverilog", "-g2012", *logic.GATE_DEFINES, "-o", str(program), str(root / TESTBENCH), str(root / NETLIST),
+         *map(str, models)], work / "activity_compile.log")
     simulation = run(["vvp", "-n", str(program), f"+vcd={vcd}"], work / "activity.log")
     if not re.search(r"(?m)^dout = \d+ ovr = [01]$", simulation) or not vcd.is_file():
         raise FlowError("the gate-level conversion did not finish")

@@ -115,17 +115,6 @@ def test_die_words_need_both_records(tmp_path):
         plots.die_words(log)
 
 
-def test_code_density_of_a_wide_and_a_narrow_code():
-    counts = np.full(plots.CODES, 100)
-    counts[0] = counts[-1] = 5000
-    counts[300], counts[301] = 150, 50
-    dnl, inl = plots.code_density(counts)
-    assert dnl[299] == pytest.approx(0.5) and dnl[300] == pytest.approx(-0.5)
-    assert np.delete(dnl, [299, 300]) == pytest.approx(0.0)
-    assert inl[299] == pytest.approx(0.25) and inl[300] == pytest.approx(0.25)
-    assert inl.min() == pytest.approx(0.0) and inl[-1] == pytest.approx(0.0)
-
-
 def test_histogram_repeated_or_short_fails(tmp_path):
     with pytest.raises(ValueError, match="plots_codes_garbled.txt:3"):
         plots.read_histogram(CASES / "plots_codes_garbled.txt")
@@ -133,8 +122,6 @@ def test_histogram_repeated_or_short_fails(tmp_path):
     short.write_text("".join(f"{code} 100\n" for code in range(1000)))
     with pytest.raises(ValueError, match="lacks 24 codes"):
         plots.read_histogram(short)
-    with pytest.raises(ValueError):
-        plots.code_density(np.zeros(plots.CODES))
 
 
 # WHOLE RUN

@@ -80,7 +80,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang
 | `scripts/` | the script that runs the stock flow |
 | `bench/` | the ngspice testbenches and the block decks of the model and agree commands, the co-simulation wrapper, the block list that the converter and the crossings share, and the configurations of the crossings, the model's records and the full-scale record, which CI does not run |
 | `model/` | the real-number model of the analog half, its harness around the controller RTL, and the controller's self-checking bench and reset test |
-| `rumle/` | measurements, the table generator, the tester's calibration, the model, agree, logic and flow commands, the behavioural SAR, the netlist converter and the plots |
+| `rumle/` | measurements, the table generator, the tester's calibration, the model, agree, logic, flow and linearity commands, the behavioural SAR, the netlist converter and the plots |
 | `signoff/` | the sign-off configurations (`rumle.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design notes, the datasheet and its pictures |

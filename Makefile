@@ -29,7 +29,7 @@ build/flow/rumle_ctrl.v: $(FLOW_INPUTS) $(RTL)
 	scripts/flow.sh > build/flow/flow.log 2>&1 || { tail -n 40 build/flow/flow.log; exit 1; }
 
 # The flow writes the ports scalars first, so the subcircuit takes the RTL's order back.
-CTRL_PORTS := clk rstn test_en cap_sel err9 err8 err7 err6 err5 q qb sample clkc ap bp an bn dout drdy ovr tph
+CTRL_PORTS := clk rstn test_en cap_sel rep err9 err8 err7 err6 err5 q qb sample clkc ap bp an bn dout drdy ovr tph
 
 build/flow/rumle_ctrl.sp: build/flow/rumle_ctrl.v rumle/gates.py
 	$(PYTHON) -m rumle.gates $< $(KIT_CELLS) --name rumle_ctrl --ports "$(CTRL_PORTS)" --out $@

@@ -43,6 +43,9 @@ Vtesten TEST_EN 0 pwl(0 0 {(pd1+1)*tclk} 0 {(pd1+1)*tclk+0.2n} {vdd})
 Vcapsel2 CAP_SEL2 0 pwl(0 0 {(pd2+1)*tclk} 0 {(pd2+1)*tclk+0.2n} {vdd})
 Vcapsel1 CAP_SEL1 0 0
 Vcapsel0 CAP_SEL0 0 0
+* sixteen repeats
+Vrep1 REP1 0 0
+Vrep0 REP0 0 0
 
 * CLOCK
 * 6.4 MHz, 0.2 ns edges, 50% duty

@@ -28,7 +28,7 @@ Xadc VINP VINN VREF PD SAMPLE CLKC AP9 AP8 AP7 AP6 AP5
 
 * CONTROLLER
 * routed by the stock flow on sky130hd, behind the header on VDDD_SW
-Xctrl CLK RSTN 0 0 0 0 0 0 0 0 0
+Xctrl CLK RSTN 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 Q

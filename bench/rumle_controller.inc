@@ -1,7 +1,7 @@
 * CONTROLLER
 * The RTL runs in Icarus through d_cosim. The bridges stand for the controller's input and output cells.
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rumle_cosim.vvp"] delay=0.4n
-Actrl [clk_d rstn_d test_en_d cap_sel2_d cap_sel1_d cap_sel0_d q_d qb_d lo_d lo_d lo_d lo_d
+Actrl [clk_d rstn_d test_en_d cap_sel2_d cap_sel1_d cap_sel0_d rep1_d rep0_d q_d qb_d lo_d lo_d lo_d lo_d
 + lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d
 + lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d
 + lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d lo_d]
@@ -15,8 +15,8 @@ Actrl [clk_d rstn_d test_en_d cap_sel2_d cap_sel1_d cap_sel0_d q_d qb_d lo_d lo_
 * as two rising edges, which once slipped the sequence by a cycle.
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.05n fall_delay=0.05n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=0.2n t_fall=0.2n
-* TEST_EN and CAP_SEL are driven by the deck, and held low for normal conversions.
-Ain [CLK RSTN TEST_EN CAP_SEL2 CAP_SEL1 CAP_SEL0 Q QB 0] [clk_d rstn_d test_en_d cap_sel2_d cap_sel1_d cap_sel0_d q_d qb_d lo_d] to_logic
+* TEST_EN, CAP_SEL and REP are driven by the deck, and held low for sixteen-repeat normal conversions.
+Ain [CLK RSTN TEST_EN CAP_SEL2 CAP_SEL1 CAP_SEL0 REP1 REP0 Q QB 0] [clk_d rstn_d test_en_d cap_sel2_d cap_sel1_d cap_sel0_d rep1_d rep0_d q_d qb_d lo_d] to_logic
 Aout [ap9_d ap8_d ap7_d ap6_d ap5_d ap4_d ap3_d ap2_d ap1_d ap0_d bp9_d bp8_d
 + bp7_d bp6_d bp5_d bp4_d bp3_d bp2_d bp1_d bp0_d an9_d an8_d an7_d an6_d
 + an5_d an4_d an3_d an2_d an1_d an0_d bn9_d bn8_d bn7_d bn6_d bn5_d bn4_d

@@ -3,7 +3,7 @@
 
 // ngspice 45's ivlng maps a port wider than 32 bits wrongly, so the vectors are split in words.
 module rumle_cosim (
-    input  logic [7:0]  control,       // clk rstn test_en cap_sel[2:0] q qb
+    input  logic [9:0]  control,       // clk rstn test_en cap_sel[2:0] rep[1:0] q qb
     input  logic [31:0] errors_high,   // err9 err8 err7 err6
     input  logic [7:0]  errors_low,    // err5
     output logic [19:0] dac_p,         // ap bp
@@ -21,13 +21,14 @@ module rumle_cosim (
         #0.001 start = 2'd2;
     end
 
-    assign rstn = start == 2'd0 ? 1'b1 : start == 2'd1 ? 1'b0 : control[6];
+    assign rstn = start == 2'd0 ? 1'b1 : start == 2'd1 ? 1'b0 : control[8];
 
     rumle_ctrl ctrl (
-        .clk     (control[7]),
+        .clk     (control[9]),
         .rstn    (rstn),
-        .test_en (control[5]),
-        .cap_sel (control[4:2]),
+        .test_en (control[7]),
+        .cap_sel (control[6:4]),
+        .rep     (control[3:2]),
         .q       (control[1]),
         .qb      (control[0]),
         .err9    (errors_high[31:24]),

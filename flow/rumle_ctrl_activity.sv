@@ -22,7 +22,7 @@ module rumle_ctrl_activity;
     realtime     start;
 
     rumle_ctrl dut (
-        .clk(clk), .rstn(rstn), .test_en(1'b0), .cap_sel(3'd0),
+        .clk(clk), .rstn(rstn), .test_en(1'b0), .cap_sel(3'd0), .rep(2'd0),
         .err9(8'sd12), .err8(-8'sd7), .err7(8'sd5), .err6(-8'sd3), .err5(8'sd2),
         .q(q), .qb(!q), .sample(sample), .clkc(clkc),
         .ap(ap), .bp(bp), .an(an), .bn(bn),

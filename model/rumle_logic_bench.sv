@@ -39,6 +39,7 @@ module rumle_logic_bench;
     // MACRO
     logic        clk = 1'b0, rstn = 1'bx, test_en = 1'b0;
     logic [2:0]  cap_sel = 3'd0;
+    logic [1:0]  rep = 2'd0;
     logic signed [7:0] err9 = 8'sd0, err8 = 8'sd0, err7 = 8'sd0, err6 = 8'sd0, err5 = 8'sd0;
     logic        q, qb, model_q, model_qb, sample, clkc, drdy, ovr, tph;
     logic [9:0]  ap, bp, an, bn;
@@ -53,7 +54,7 @@ module rumle_logic_bench;
     assign qb = forcing ? !forced_q : model_qb;
 
     rumle_ctrl ctrl (
-        .clk(clk), .rstn(rstn), .test_en(test_en), .cap_sel(cap_sel),
+        .clk(clk), .rstn(rstn), .test_en(test_en), .cap_sel(cap_sel), .rep(rep),
         .err9(err9), .err8(err8), .err7(err7), .err6(err6), .err5(err5),
         .q(q), .qb(qb), .sample(sample), .clkc(clkc),
         .ap(ap), .bp(bp), .an(an), .bn(bn),

@@ -11,13 +11,14 @@ module rumle_reset_bench;
 
     logic        clk = 1'b0, rstn = 1'bx, test_en = 1'b0;
     logic [2:0]  cap_sel = 3'd0;
+    logic [1:0]  rep = 2'd0;
     logic        q = 1'b0;
     logic        sample, clkc, drdy, ovr, tph;
     logic [9:0]  ap, bp, an, bn;
     logic [13:0] dout;
 
     rumle_ctrl ctrl (
-        .clk(clk), .rstn(rstn), .test_en(test_en), .cap_sel(cap_sel),
+        .clk(clk), .rstn(rstn), .test_en(test_en), .cap_sel(cap_sel), .rep(rep),
         .err9(8'sd93), .err8(-8'sd77), .err7(8'sd45), .err6(-8'sd6), .err5(8'sd127),
         .q(q), .qb(!q), .sample(sample), .clkc(clkc),
         .ap(ap), .bp(bp), .an(an), .bn(bn),

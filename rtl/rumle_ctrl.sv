@@ -5,6 +5,7 @@ module rumle_ctrl (
     input  logic        rstn,          // from the power cell, asynchronous assert
     input  logic        test_en,
     input  logic [2:0]  cap_sel,
+    input  logic [1:0]  rep,           // repeats: 0 = 16, 1 = none, 2 = 8, 3 = 48
     input  logic signed [7:0] err9,    // 1/16 LSB
     input  logic signed [7:0] err8,
     input  logic signed [7:0] err7,
@@ -24,7 +25,6 @@ module rumle_ctrl (
     output logic        tph            // side of a test result, 1 = N
 );
 
-    localparam int CYCLES = 32;
     localparam int FIRST  = 6;         // first decision cycle
     localparam int SWAP   = 7;         // test mode: the plates swap at the edge that starts this cycle
     localparam int SEARCH = 11;        // test mode: first of the five search decisions
@@ -40,8 +40,22 @@ module rumle_ctrl (
 
     assign run = rst_sync[1];
 
+    // REPEATS
+    // REP and TEST_EN change only in power-down, so both are read directly.
+    logic [5:0] repeats, last;         // last: final cycle of a conversion, 15 + repeats
+
+    always_comb
+        case (rep)
+            2'd0:    repeats = 6'd16;
+            2'd1:    repeats = 6'd0;
+            2'd2:    repeats = 6'd8;
+            default: repeats = 6'd48;
+        endcase
+
+    assign last = 6'd15 + repeats;
+
     // SEQUENCE
-    logic [4:0] cycle;
+    logic [5:0] cycle;
     logic       converting;            // switch open, cycles 6 to 31
     logic       comparing;             // comparator clocked, from cycle 6, or 11 in test mode
 
@@ -51,9 +65,9 @@ module rumle_ctrl (
             converting <= 1'b0;
             comparing  <= 1'b0;
         end else begin
-            cycle      <= cycle + 5'd1;
-            converting <= (cycle >= FIRST - 1) && (cycle != CYCLES - 1);
-            comparing  <= (cycle >= (test_en ? SEARCH : FIRST) - 1) && (cycle != CYCLES - 1);
+            cycle      <= cycle == last ? 6'd0 : cycle + 6'd1;
+            converting <= (cycle >= FIRST - 1) && (cycle != last);
+            comparing  <= (cycle >= (test_en ? SEARCH : FIRST) - 1) && (cycle != last);
         end
 
     assign sample = !converting;
@@ -65,7 +79,7 @@ module rumle_ctrl (
     logic decide, repeat_step;
 
     assign decide      = comparing && (cycle < REPEAT);
-    assign repeat_step = comparing && (cycle >= REPEAT) && (cycle != CYCLES - 1);
+    assign repeat_step = comparing && (cycle >= REPEAT) && (cycle != last);
 
     // TEST PATTERN
     // Side under test: the selected cap samples VREF on both halves and the lower caps and the dummy
@@ -77,11 +91,11 @@ module rumle_ctrl (
     assign selected  = (test_en && cap_sel <= 3'd4) ? 10'b1 << (4'd8 - 4'(cap_sel)) : '0;
     assign lower     = selected != '0 ? (selected - 10'd1) | 10'b10_0000_0000 : '0;
     assign next_side = test_en && !side;
-    assign load_side = cycle == CYCLES - 1 ? next_side : side;
+    assign load_side = cycle == last ? next_side : side;
 
     // SAR REGISTER AND DAC
     logic [9:0] code;
-    logic [4:0] ones;
+    logic [5:0] ones;
     logic [3:0] bit_index;
 
     assign bit_index = 4'(REPEAT - 1 - cycle);   // 9 at cycle 6, 0 at cycle 15
@@ -95,7 +109,7 @@ module rumle_ctrl (
             bp   <= '0;
             an   <= '1;
             bn   <= '0;
-        end else if (cycle == CYCLES - 1 || cycle == 5'd0) begin
+        end else if (cycle == last || cycle == 6'd0) begin
             // Sampling state for the conversion that samples next. It is loaded again at the end of
             // cycle 0 because the first conversion after reset starts from the reset state.
             side <= load_side;
@@ -140,17 +154,21 @@ module rumle_ctrl (
             end
             ones <= '0;
         end else if (repeat_step) begin
-            ones <= ones + 5'(q);
+            ones <= ones + 6'(q);
         end
 
     // RESIDUE ESTIMATE
-    logic [4:0]         count;
+    // The last repeat is taken at the output edge. With no repeats the tenth decision is taken
+    // there instead, so the code that the sum reads carries the live decision in bit 0.
+    logic [5:0]         count;
+    logic [9:0]         result_code;
     logic signed [5:0]  estimate;
 
-    assign count = ones + 5'(q);       // the sixteenth repeat is taken at the output edge
+    assign count       = repeats == 6'd0 ? 6'd0 : ones + 6'(q);
+    assign result_code = repeats == 6'd0 ? {code[9:1], q} : code;
 
     always_comb begin
-        case (count)
+        case ({rep, count})
 `include "rumle_table.svh"
             default: estimate = '0;
         endcase
@@ -160,21 +178,21 @@ module rumle_ctrl (
     logic signed [16:0] total, base, error_sum, test_total;
     logic               clipped, saturated, test_saturated;
 
-    assign base      = 17'sd8 + $signed({3'b000, code, 4'b0000}) - {{11{estimate[5]}}, estimate};
-    assign error_sum = (code[9] ? {{9{err9[7]}}, err9} : 17'sd0)
-                     + (code[8] ? {{9{err8[7]}}, err8} : 17'sd0)
-                     + (code[7] ? {{9{err7[7]}}, err7} : 17'sd0)
-                     + (code[6] ? {{9{err6[7]}}, err6} : 17'sd0)
-                     + (code[5] ? {{9{err5[7]}}, err5} : 17'sd0);
+    assign base      = 17'sd8 + $signed({3'b000, result_code, 4'b0000}) - {{11{estimate[5]}}, estimate};
+    assign error_sum = (result_code[9] ? {{9{err9[7]}}, err9} : 17'sd0)
+                     + (result_code[8] ? {{9{err8[7]}}, err8} : 17'sd0)
+                     + (result_code[7] ? {{9{err7[7]}}, err7} : 17'sd0)
+                     + (result_code[6] ? {{9{err6[7]}}, err6} : 17'sd0)
+                     + (result_code[5] ? {{9{err5[7]}}, err5} : 17'sd0);
     assign total     = base + error_sum;
 
     assign clipped   = (total < 0) || (total > 17'sd16383);
-    assign saturated = (code == 10'd0 && count == 5'd0) || (code == 10'd1023 && count == 5'd16);
+    assign saturated = (result_code == 10'd0 && count == 6'd0) || (result_code == 10'd1023 && count == repeats);
 
     // Test mode: the top-plate difference after the swap, 16 L - T(n) with L from -15.5 to 15.5 LSB,
     // as a signed word. The search saturates at either end when every repeat agrees with it.
-    assign test_total     = $signed({8'b0, code[4:0], 4'b0000}) - 17'sd248 - {{11{estimate[5]}}, estimate};
-    assign test_saturated = (code[4:0] == 5'd0 && count == 5'd0) || (code[4:0] == 5'd31 && count == 5'd16);
+    assign test_total     = $signed({8'b0, result_code[4:0], 4'b0000}) - 17'sd248 - {{11{estimate[5]}}, estimate};
+    assign test_saturated = (result_code[4:0] == 5'd0 && count == 6'd0) || (result_code[4:0] == 5'd31 && count == repeats);
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
@@ -182,7 +200,7 @@ module rumle_ctrl (
             drdy <= 1'b0;
             ovr  <= 1'b0;
             tph  <= 1'b0;
-        end else if (cycle == CYCLES - 1) begin
+        end else if (cycle == last) begin
             if (test_en) begin
                 dout <= test_total[13:0];
                 ovr  <= test_saturated;

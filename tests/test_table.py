@@ -46,4 +46,4 @@ def test_generated_file_is_current(tmp_path):
     from pathlib import Path
     committed = Path(__file__).parents[1] / "rtl" / "rumle_table.svh"
     sigma = table.SIGMA_COMPARATOR_LSB / table.ALPHA
-    assert committed.read_text() == table.verilog(table.controller_table(), sigma, table.BOUND_LSB)
+    assert committed.read_text() == table.verilog(table.controller_tables(), sigma, table.BOUND_LSB)

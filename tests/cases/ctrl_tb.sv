@@ -5,13 +5,14 @@ module ctrl_tb;
 
     logic clk = 1'b0, rstn = 1'b0, q = 1'b0, test_en = 1'b0;
     logic [2:0] cap_sel = 3'd0;
+    logic [1:0] rep = 2'd0;
     logic signed [7:0] err9, err8, err7, err6, err5;
     logic        sample, clkc, drdy, ovr, tph;
     logic [9:0]  ap, bp, an, bn;
     logic [13:0] dout;
 
     rumle_ctrl dut (
-        .clk(clk), .rstn(rstn), .test_en(test_en), .cap_sel(cap_sel),
+        .clk(clk), .rstn(rstn), .test_en(test_en), .cap_sel(cap_sel), .rep(rep),
         .err9(err9), .err8(err8), .err7(err7), .err6(err6), .err5(err5),
         .q(q), .qb(!q), .sample(sample), .clkc(clkc),
         .ap(ap), .bp(bp), .an(an), .bn(bn),

@@ -122,8 +122,8 @@ linearity: build/model/rumle_model.vvp layout
 	@cat $(LINEARITY_DIR)/spec/linearity/$(LINEARITY_CORNER)/command.log
 
 # Datasheet plots from the spec folders of signoff runs (each bench at each corner in exactly one of
-# them) and from the linearity run; needs matplotlib, which CI does not install. The core's picture
-# is rendered first, so that the plots command can check that it is not blank.
+# them) and from the linearity run. The core's picture is rendered first, so that the plots command
+# can check that it is not blank.
 PLOT_RUNS ?= build/signoff/rumle/spec
 
 plots: build/gds/rumle_core.gds

@@ -6,6 +6,7 @@ RUMLE DAC settling testbench: C8 half steps on both sides and the test-mode swap
 .param tdown=200n
 .param tup=2.7u
 .param tsettle=2u
+.param tctrl=8n
 
 .include analog/rumle_cdac.sp
 
@@ -15,23 +16,25 @@ Vref vref 0 {vref}
 Vcm cm 0 {vcm}
 
 * LOGIC
-* Each step starts at a CLK rising edge and is read at the following falling edge.
+* CLK rises at tdown and tup, and each step is read at the following falling edge. The steps start
+* tctrl after the rising edge, the share of the high phase that the controller's clock tree, flops,
+* clock gates and output buffers may take.
 Vone one 0 {vdd}
 Vzero zero 0 0
-Va8p a8p 0 pwl(0 {vdd} {tdown} {vdd} {tdown+0.2n} 0 {tup} 0 {tup+0.2n} {vdd})
-Vb8n b8n 0 pwl(0 0 {tdown} 0 {tdown+0.2n} {vdd} {tup} {vdd} {tup+0.2n} 0)
+Va8p a8p 0 pwl(0 {vdd} {tdown+tctrl} {vdd} {tdown+tctrl+0.2n} 0 {tup+tctrl} 0 {tup+tctrl+0.2n} {vdd})
+Vb8n b8n 0 pwl(0 0 {tdown+tctrl} 0 {tdown+tctrl+0.2n} {vdd} {tup+tctrl} {vdd} {tup+tctrl+0.2n} 0)
 
 * DAC SIDES
 Xdacp topp one a8p one one one one one one one one zero zero zero zero zero zero zero zero zero zero zero vref vdda 0 rumle_cdac
 Xdacn topn one one one one one one one one one one zero b8n zero zero zero zero zero zero zero zero zero vref vdda 0 rumle_cdac
 
 * TEST SWAP
-* A second pair of sides, swapped at tdown as well. The P side samples with C8 at VREF on both halves
-* and the lower caps and the dummy at 0, and the two groups change places at the swap. The N side
-* stays in its reset state. The controller swaps at the edge that starts cycle 7 and compares first
-* in the low phase of cycle 11.
-Vswaphi swaphi 0 pwl(0 {vdd} {tdown} {vdd} {tdown+0.2n} 0)
-Vswaplo swaplo 0 pwl(0 0 {tdown} 0 {tdown+0.2n} {vdd})
+* A second pair of sides, swapped at tdown + tctrl as well. The P side samples with C8 at VREF on
+* both halves and the lower caps and the dummy at 0, and the two groups change places at the swap.
+* The N side stays in its reset state. The controller swaps at the edge that starts cycle 7 and
+* compares first in the low phase of cycle 11.
+Vswaphi swaphi 0 pwl(0 {vdd} {tdown+tctrl} {vdd} {tdown+tctrl+0.2n} 0)
+Vswaplo swaplo 0 pwl(0 0 {tdown+tctrl} 0 {tdown+tctrl+0.2n} {vdd})
 Xswapp swapp swaplo swaphi swaplo swaplo swaplo swaplo swaplo swaplo swaplo swaplo swaplo swaphi swaplo swaplo swaplo swaplo swaplo swaplo swaplo swaplo zero vref vdda 0 rumle_cdac
 Xswapn swapn one one one one one one one one one one zero zero zero zero zero zero zero zero zero zero zero vref vdda 0 rumle_cdac
 

@@ -16,7 +16,7 @@ module rumle_analog_model (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam int  HALVES = 20;           // A halves 0 to 9 and B halves 10 to 19, the dummy last in each
-    localparam int  MOST = 32;             // comparisons kept for one conversion
+    localparam int  MOST = 64;             // comparisons kept for one conversion
 
     // PARAMETERS
     // Set by the bench from the parameters file before draw() is called.

@@ -6,8 +6,6 @@ module rumle_model;
     localparam real HALF_PERIOD = 78.125;  // ns, CLK at 6.4 MHz
     localparam real LSB = 2.4 / 1024.0;    // V, differential at the input
     localparam real TWO_PI = 6.283185307179586;
-    localparam int  REPEATS = 16;
-    localparam int  LONGEST = 64;          // cycles that any wait may take
 
     // MACRO
     logic        clk = 1'b0, rstn = 1'b0, test_en = 1'b0;
@@ -31,6 +29,23 @@ module rumle_model;
         .vinp(vinp), .vinn(vinn), .sample(sample), .clkc(clkc),
         .ap(ap), .bp(bp), .an(an), .bn(bn), .q(q), .qb(qb)
     );
+
+    // REPEATS
+    // REP is set in power-down like TEST_EN. A wait may take two conversions.
+    int repeats = 16;
+
+    function automatic logic [1:0] setting(int count);
+        case (count)
+            16: return 2'd0;
+            0:  return 2'd1;
+            8:  return 2'd2;
+            default: return 2'd3;
+        endcase
+    endfunction
+
+    function automatic int longest();
+        return 2 * (16 + repeats);
+    endfunction
 
     // INPUT SOURCE
     // A sine waits at its start value until the next opening, which then becomes its time zero.
@@ -178,6 +193,10 @@ module rumle_model;
                 if (fields != 5 || !finite(x) || !finite(y) || !finite(z) || x < 0.0 || y <= 0.0 || first < 1)
                     $fatal(1, "%s:%0d: expected 'sine AMPLITUDE_LSB FREQUENCY_HZ PHASE_RAD COUNT', got '%s'",
                            path, number, line);
+            end else if (word == "repeats") begin
+                fields = $sscanf(line, "%s %d %s", word, first, rest);
+                if (fields != 2 || (first != 0 && first != 8 && first != 16 && first != 48))
+                    $fatal(1, "%s:%0d: expected 'repeats 0, 8, 16 or 48', got '%s'", path, number, line);
             end else
                 $fatal(1, "%s:%0d: unknown command '%s'", path, number, word);
             commands.push_back(line);
@@ -199,6 +218,7 @@ module rumle_model;
         repeat (2) @(negedge clk);
         test_en = test;
         cap_sel = select;
+        rep = setting(repeats);
         repeat (4) @(negedge clk);
         rstn = 1'b1;
         seen_openings = openings;
@@ -209,34 +229,36 @@ module rumle_model;
     int log_file;
 
     task automatic convert_one();
-        int waited = 0, count, decisions, code, ones;
+        int waited = 0, count, decisions, code, ones, first;
         while (openings == seen_openings) begin
             @(negedge clk);
-            if (++waited > LONGEST)
-                $fatal(1, "no switch opening within %0d cycles", LONGEST);
+            if (++waited > longest())
+                $fatal(1, "no switch opening within %0d cycles", longest());
         end
         seen_openings = openings;
         do begin
             @(negedge clk);
-            if (++waited > LONGEST)
-                $fatal(1, "no result within %0d cycles of the opening", LONGEST);
+            if (++waited > longest())
+                $fatal(1, "no result within %0d cycles of the opening", longest());
         end while (!drdy);
         if (openings != seen_openings)
             $fatal(1, "a second opening came before the result");
 
         count = analog.comparisons;
         decisions = test_en ? 5 : 10;
-        if (count > analog.MOST || count < decisions + REPEATS || (!test_en && count != decisions + REPEATS))
+        if (count > analog.MOST || count < decisions + repeats || (!test_en && count != decisions + repeats))
             $fatal(1, "%0d comparisons in one conversion", count);
         code = 0;
-        for (int index = count - REPEATS - decisions; index < count - REPEATS; index++)
+        for (int index = count - repeats - decisions; index < count - repeats; index++)
             code = 2 * code + analog.decided[index];
         ones = 0;
-        for (int index = count - REPEATS; index < count; index++)
+        for (int index = count - repeats; index < count; index++)
             ones += analog.decided[index];
 
+        // Without repeats the last decision's comparison stands in for the first and last repeat.
+        first = repeats > 0 ? count - repeats : count - 1;
         $fdisplay(log_file, "%0d %0d %0d %0d %0d %.6f %0d %0d %.9e %.9e", test_en, cap_sel, tph, dout, ovr,
-                  opened_input / LSB, code, ones, analog.compared[count - REPEATS], analog.compared[count - 1]);
+                  opened_input / LSB, code, ones, analog.compared[first], analog.compared[count - 1]);
     endtask
 
     task automatic execute(string line);
@@ -247,6 +269,10 @@ module rumle_model;
         if (word == "mode") begin
             void'($sscanf(line, "%s %d %d", word, first, second));
             power_cycle(first[0], second[2:0]);
+        end else if (word == "repeats") begin
+            void'($sscanf(line, "%s %d", word, first));
+            repeats = first;
+            power_cycle(test_en, cap_sel);
         end else if (word == "errors") begin
             void'($sscanf(line, "%s %d %d %d %d %d", word, first, second, third, fourth, fifth));
             err9 = first[7:0];

@@ -19,7 +19,7 @@ def output_word(code, ones, errors, entries):
 
 
 def convert(inputs, sigma, entries, rng, repeats=REPEATS):
-    """DOUT / 16 - 512 in LSB for inputs in LSB, with Gaussian noise of sigma LSB on all 26 comparisons."""
+    """DOUT / 16 - 512 in LSB for inputs in LSB, with Gaussian noise of sigma LSB on every decision and repeat."""
     inputs = np.asarray(inputs, dtype=float)
     if not np.all(np.isfinite(inputs)) or sigma < 0 or len(entries) != repeats + 1:
         raise ValueError("inputs must be finite, sigma not negative, and the table one entry longer than the repeats")

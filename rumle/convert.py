@@ -1,5 +1,7 @@
-"""Post script of the convert bench: six DC inputs against the best-fit line, the first one after release, and the top-plate drift over the repeats."""
+"""Post script of the convert benches: six DC inputs against the best-fit line, the first one after release, the
+analog power over whole conversions, and the top-plate drift over the repeats."""
 
+import argparse
 import os
 from pathlib import Path
 
@@ -9,19 +11,78 @@ from . import LSB, fit, waves
 
 CONVERSIONS = 6
 DECISIONS = 10
-COMPARISONS = 26            # ten decisions and sixteen repeats
+CLOCK_PERIOD = 156.25e-9
+REPEAT_COUNTS = (0, 8, 16, 48)
 TOP_PLATES = ["v(clkc)", "v(xadc.topp)", "v(xadc.topn)", "v(srcp)", "v(srcn)", "v(sample)", "v(drdy)"]
+SUPPLIES = ["v(drdy)", "v(vdda)", "v(vref)", "vdda#branch", "vref#branch"]
 
 
-def measure(columns):
-    """(inputs in LSB, outputs in LSB) of the six conversions, the inputs read at each switch opening."""
+def conversion_cycles(repeats):
+    if repeats not in REPEAT_COUNTS:
+        raise ValueError(f"{repeats} repeats is not a count of the REP pins")
+    return 16 + repeats
+
+
+def checked_lengths(ends, repeats):
+    """DRDY rising edges, which must lie exactly one conversion of 16 + repeats cycles apart."""
+    period = conversion_cycles(repeats) * CLOCK_PERIOD
+    spacing = np.diff(ends)
+    if np.any(np.abs(spacing - period) > CLOCK_PERIOD / 4):
+        lengths = ", ".join(f"{length:.2f}" for length in spacing / CLOCK_PERIOD)
+        raise ValueError(f"conversions of {lengths} cycles, not {period / CLOCK_PERIOD:.0f}")
+    return ends
+
+
+def finished(columns, repeats, count=None):
+    """DRDY rising edges of the finished conversions, `count` of them where given."""
+    drdy = columns["v(drdy)"]
+    if np.max(drdy) < 1.0:
+        raise ValueError("DRDY never rose: no conversion finished")
+    ends = waves.crossings(columns["time"], drdy, np.max(drdy) / 2, rising=True)
+    if count is not None and len(ends) != count:
+        raise ValueError(f"{len(ends)} conversions finished, not {count}")
+    return checked_lengths(ends, repeats)
+
+
+def openings(columns, ends, repeats):
+    """The switch opening of each conversion, the only falling SAMPLE edge in the conversion before its result."""
+    sample = columns["v(sample)"]
+    falls = waves.crossings(columns["time"], sample, np.max(sample) / 2, rising=False)
+    return waves.openings_before(ends, falls, period=conversion_cycles(repeats) * CLOCK_PERIOD)
+
+
+def source(columns):
+    return (columns["v(srcp)"] - columns["v(srcn)"]) / LSB
+
+
+def input_moves(columns, starts, stops):
+    """Largest change of the differential source in LSB within each window from start to stop."""
+    time, applied = columns["time"], source(columns)
+    moves = []
+    for start, stop in zip(starts, stops):
+        inside = (time > start) & (time < stop)
+        levels = np.concatenate([np.interp([start, stop], time, applied), applied[inside]])
+        moves.append(float(np.max(levels) - np.min(levels)))
+    return np.array(moves)
+
+
+def measure(columns, repeats=16, still=False, settle=2, tolerance=0.01):
+    """(inputs in LSB, outputs in LSB) of the six conversions, the inputs read at each switch opening.
+
+    Each input must be still for `settle` cycles before its opening, and with `still` up to its result too.
+    """
     words = waves.output_words(columns)
     if len(words.words) != CONVERSIONS:
         raise ValueError(f"{len(words.words)} conversions finished, not {CONVERSIONS}")
-    time = columns["time"]
-    sample = columns["v(sample)"]
-    openings = waves.openings_before(words.times, waves.crossings(time, sample, np.max(sample) / 2, rising=False))
-    inputs = (np.interp(openings, time, columns["v(srcp)"]) - np.interp(openings, time, columns["v(srcn)"])) / LSB
+    ends = checked_lengths(words.times, repeats)
+    opened = openings(columns, ends, repeats)
+    stops = ends if still else opened
+    moves = input_moves(columns, opened - settle * CLOCK_PERIOD, stops)
+    for opening, move in zip(opened, moves):
+        if move > tolerance:
+            window = "before its result" if still else f"in the {settle} cycles before it"
+            raise ValueError(f"the input moves {move:.3g} LSB {window}, for the opening at {opening:.4g} s")
+    inputs = np.interp(opened, columns["time"], source(columns))
     return inputs, words.words / 16.0 - 512.0
 
 
@@ -35,7 +96,22 @@ def figures(inputs, outputs):
     }
 
 
-def repeat_drift(columns, before=6e-9):
+def comparator_edges(columns, repeats=16):
+    """Falling CLKC edges of each finished conversion, exactly ten decisions and the repeats."""
+    time, clkc = columns["time"], columns["v(clkc)"]
+    ends = finished(columns, repeats)
+    opened = openings(columns, ends, repeats)
+    falls = waves.crossings(time, clkc, np.max(clkc) / 2, rising=False)
+    edges = []
+    for opening, end in zip(opened, ends):
+        inside = falls[(falls > opening) & (falls < end)]
+        if len(inside) != DECISIONS + repeats:
+            raise ValueError(f"the conversion that ends at {end:.4g} s has {len(inside)} comparator clock edges, not {DECISIONS + repeats}")
+        edges.append(inside)
+    return edges
+
+
+def repeat_drift(columns, repeats=16, before=6e-9):
     """(top-plate drift, input change) in LSB between the first and the last repeat decision of each finished conversion.
 
     The drift is V(TOPP) - V(TOPN) at the last repeat decision minus that at the first, and the input
@@ -45,24 +121,17 @@ def repeat_drift(columns, before=6e-9):
     missing = [name for name in TOP_PLATES if name not in columns]
     if missing:
         raise ValueError(f"the waveforms lack {', '.join(missing)}")
+    if repeats == 0:
+        raise ValueError("no repeats: the drift over the repeats has no meaning")
     time = columns["time"]
-    drdy, sample, clkc = columns["v(drdy)"], columns["v(sample)"], columns["v(clkc)"]
-    results = waves.crossings(time, drdy, np.max(drdy) / 2, rising=True)
-    if len(results) == 0:
-        raise ValueError("DRDY never rose: no conversion finished")
-    openings = waves.openings_before(results, waves.crossings(time, sample, np.max(sample) / 2, rising=False))
-    falls = waves.crossings(time, clkc, np.max(clkc) / 2, rising=False)
     plates = columns["v(xadc.topp)"] - columns["v(xadc.topn)"]
-    source = columns["v(srcp)"] - columns["v(srcn)"]
+    applied = source(columns)
 
     drifts, changes = [], []
-    for opening, result in zip(openings, results):
-        edges = falls[(falls > opening) & (falls < result)]
-        if len(edges) != COMPARISONS:
-            raise ValueError(f"the conversion that ends at {result:.4g} s has {len(edges)} comparator clock edges, not {COMPARISONS}")
-        reads = edges[[DECISIONS, COMPARISONS - 1]] - before
+    for edges in comparator_edges(columns, repeats):
+        reads = edges[[DECISIONS, -1]] - before
         drifts.append(np.diff(np.interp(reads, time, plates))[0] / LSB)
-        changes.append(np.diff(np.interp(reads, time, source))[0] / LSB)
+        changes.append(np.diff(np.interp(reads, time, applied))[0])
     return np.array(drifts), np.array(changes)
 
 
@@ -87,17 +156,55 @@ def largest(values):
     return float(np.max(np.abs(values)))
 
 
-def main():
-    columns = waves.read_table(Path(os.environ["SIGNOFF_DIR"]) / "convert_waves.txt")
-    inputs, outputs = measure(columns)
-    drifts, changes = repeat_drift(columns)
-    if len(drifts) != CONVERSIONS:
-        raise ValueError(f"{len(drifts)} conversions with top-plate readings, not {CONVERSIONS}")
-    coupling, rest = feedthrough(drifts, changes)
-    for applied, converted, drift, change in zip(inputs, outputs, drifts, changes):
-        print(f"* input {applied:9.3f} LSB, output {converted:9.4f} LSB, over the repeats: top plates {drift:+.4f} LSB, input {change:+9.3f} LSB")
+def analog_power(columns, repeats=16, quiet=3.25):
+    """VDDA and VREF power in W over the five whole conversions after the first.
+
+    The window runs from `quiet` cycles after the first DRDY edge to as long after the last, in the
+    sampling phase, where neither the DAC nor the comparator switches. The supply columns are on the
+    simulator's own time points.
+    """
+    missing = [name for name in SUPPLIES if name not in columns]
+    if missing:
+        raise ValueError(f"the supply table lacks {', '.join(missing)}")
+    time = columns["time"]
+    ends = finished(columns, repeats, CONVERSIONS)
+    start, stop = ends[[0, -1]] + quiet * CLOCK_PERIOD
+    if stop > time[-1]:
+        raise ValueError("the run ends before the power window does")
+    power = -(columns["vdda#branch"] * columns["v(vdda)"] + columns["vref#branch"] * columns["v(vref)"])
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([np.interp([start], time, power), power[inside], np.interp([stop], time, power)])
+    energy = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2)
+    return float(energy / (stop - start))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--repeats", type=int, default=16, choices=REPEAT_COUNTS)
+    parser.add_argument("--still", action="store_true", help="the inputs must not move in any conversion")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    columns = waves.read_table(folder / "convert_waves.txt")
+    inputs, outputs = measure(columns, args.repeats, still=args.still)
+    comparator_edges(columns, args.repeats)
+    power = analog_power(waves.read_table(folder / "convert_supply.txt"), args.repeats)
+    rate = 1 / (conversion_cycles(args.repeats) * CLOCK_PERIOD)
+
+    for applied, converted in zip(inputs, outputs):
+        print(f"* input {applied:9.3f} LSB, output {converted:9.4f} LSB")
     for name, value in figures(inputs, outputs).items():
         print(f"{name} = {value:.6g}")
+    print(f"* analog power over five conversions at {rate / 1e3:.1f} kS/s")
+    print(f"power_uw = {power * 1e6:.6g}")
+    if args.repeats == 0:
+        return
+
+    drifts, changes = repeat_drift(columns, args.repeats)
+    coupling, rest = feedthrough(drifts, changes)
+    for drift, change in zip(drifts, changes):
+        print(f"* over the repeats: top plates {drift:+.4f} LSB, input {change:+9.3f} LSB")
     print(f"drift_lsb = {largest(drifts):.6g}")
     if coupling is None:
         print("* no input step fell between the first and the last repeat, so the feedthrough is not measured here")

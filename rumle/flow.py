@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rumle import logic
+from rumle import logic, table
 
 FLOW = Path("build/flow")
 ODB = FLOW / "rumle_ctrl.odb"
@@ -156,9 +156,8 @@ def timing(corner, library, root, work):
     return worst_slack(section(log, "setup")), worst_slack(section(log, "hold")), antenna_violations(section(log, "antennas"))
 
 
-def power(root, work, kit):
+def compile_activity(root, work):
     program = work / "activity.vvp"
-    vcd = work / "activity.vcd"
     # The kit's models put the unit delay on the flops alone, so the activity has no glitches.
     try:
         models = logic.kit_models()
@@ -166,9 +165,16 @@ def power(root, work, kit):
         raise FlowError(str(error)) from None
     run(["iverilog", "-g2012", *logic.GATE_DEFINES, "-o", str(program), str(root / TESTBENCH), str(root / NETLIST),
          *map(str, models)], work / "activity_compile.log")
-    simulation = run(["vvp", "-n", str(program), f"+vcd={vcd}"], work / "activity.log")
-    if not re.search(r"(?m)^dout = \d+ ovr = [01]$", simulation) or not vcd.is_file():
-        raise FlowError("the gate-level conversion did not finish")
+    return program
+
+
+def power(root, work, kit, program, setting):
+    """Power at tt over one conversion at a REP setting, from the routed netlist's activity."""
+    vcd = work / f"activity_rep{setting}.vcd"
+    simulation = run(["vvp", "-n", str(program), f"+vcd={vcd}", f"+rep={setting}"], work / f"activity_rep{setting}.log")
+    repeats = table.REPEAT_COUNTS[setting]
+    if not re.search(rf"(?m)^repeats = {repeats} dout = \d+ ovr = [01]$", simulation) or not vcd.is_file():
+        raise FlowError(f"the gate-level conversion with {repeats} repeats did not finish")
 
     script = load_design(kit / "lib" / TYPICAL_LIBRARY, root) + "\n".join([
         f"read_vcd -scope {TESTBENCH_TOP}/dut {vcd}",
@@ -176,7 +182,7 @@ def power(root, work, kit):
         "report_power -digits 6",
         "",
     ])
-    log = openroad(script, "power_tt", work)
+    log = openroad(script, f"power_tt_rep{setting}", work)
     annotated, left = activity_annotation(log)
     if left or not annotated:
         raise FlowError(f"{left} pins have no activity from the conversion")
@@ -206,7 +212,9 @@ def main():
         figures[f"{corner}_hold_ns"] = hold
         antennas = found if antennas is None else max(antennas, found)
     drc = drc_violations(read_text(root / DRC_REPORT), read_text(root / ROUTE_LOG))
-    internal, switching, leakage, total = power(root, work, kit)
+    program = compile_activity(root, work)
+    powers = {setting: power(root, work, kit, program, setting) for setting in table.REPEAT_COUNTS}
+    internal, switching, leakage, total = powers[0]
 
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antennas}")
@@ -217,6 +225,8 @@ def main():
     print(f"controller_switching_uw = {switching * 1e6:.3f}")
     print(f"controller_leakage_uw = {leakage * 1e6:.5f}")
     print(f"controller_power_uw = {total * 1e6:.3f}")
+    for setting, name in ((1, "none"), (2, "8"), (3, "48")):
+        print(f"controller_power_{name}_uw = {powers[setting][3] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,12 +7,12 @@ import statistics
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import LSB, SINE_FREQUENCY, comparator, decks, fit, spectrum, tester, waves
+from . import LSB, SINE_FREQUENCY, comparator, decks, fit, spectrum, table, tester, waves
 from .noise import read_figure
 
 ROOT = Path(__file__).parents[1]
@@ -20,8 +20,20 @@ PROGRAM = ROOT / "build" / "model" / "rumle_model.vvp"
 SOURCES = [ROOT / "model" / "rumle_analog_model.sv", ROOT / "model" / "rumle_model.sv", ROOT / "rtl" / "rumle_ctrl.sv"]
 
 CLOCK = 156.25e-9
-SAMPLE_RATE = 1 / (32 * CLOCK)
 KELVIN = 273.15
+
+# Repeat counts of the sine records
+COUNTS = (0, 8, 16, 48)
+
+
+def sample_rate(repeats=tester.REPEATS):
+    """Conversions a second at a repeat count: each conversion takes 16 + R cycles."""
+    if repeats not in table.REPEAT_COUNTS.values():
+        raise ValueError(f"{repeats} repeats is not a REP setting")
+    return 1 / ((16 + repeats) * CLOCK)
+
+
+SAMPLE_RATE = sample_rate()
 
 # Every parameter that the model reads, in SI units.
 PARAMETERS = {
@@ -71,7 +83,7 @@ class Record:
     code: int                           # 10-bit code, or the 5-bit search code in test mode
     ones: int                           # repeats that found the P side higher
     top_first_v: float                  # V(TOPP) - V(TOPN) without noise at the first repeat
-    top_last_v: float                   # the same at the last repeat
+    top_last_v: float                   # the same at the last repeat; both at the last decision without repeats
 
 
 @dataclass(frozen=True)
@@ -344,7 +356,10 @@ def corner_parameters(folder, noise=True):
 @dataclass
 class Options:
     test_input_lsb: float = None        # test pairs at this input, without centring
-    conversions: int = CONVERSIONS
+    conversions: int = CONVERSIONS      # of each sixteen-repeat record
+    counts: tuple = (tester.REPEATS,)   # repeat counts of the sine records
+    calibration_repeats: int = tester.REPEATS
+    short_conversions: int = CONVERSIONS  # of the record at any other count
 
 
 @dataclass
@@ -357,8 +372,12 @@ class DieResult:
     saturated: str = ""
     accepted: int = 0
     rejected: int = 0
-    sndr_db: float = math.nan
+    sndr: dict = field(default_factory=dict)   # by repeat count
     sndr_prime_db: float = math.nan
+
+    @property
+    def sndr_db(self):
+        return self.sndr.get(tester.REPEATS, math.nan)
 
     @property
     def error_lsb(self):
@@ -369,18 +388,36 @@ def start_phase(seed):
     return float(np.random.default_rng([seed, 93750]).uniform(0, 2 * np.pi))
 
 
-def sine_record(records, count):
+def sine_record(records, count, repeats=tester.REPEATS):
     if len(records) != count or any(record.test_en for record in records):
         raise SimulationError(f"{len(records)} conversions of the sine, not {count} in normal mode")
+    if any(record.ones > repeats for record in records):
+        raise SimulationError(f"a conversion of the sine counts more than {repeats} repeats")
     return np.array([record.dout for record in records]) / tester.STEPS_PER_LSB - 512.0
 
 
-def convert_die(parameters, seed, folder, options):
-    """The tester's procedure on the die of `seed`, then the sine with the solved words."""
+def record_frequency(repeats, count):
+    """The frequency nearest the test sine whose cycle count in `count` conversions is a prime, and its alias.
+
+    At 48 repeats the test sine lies above the Nyquist frequency, so the record is undersampled and
+    its SNDR is fitted at the alias.
+    """
+    rate = sample_rate(repeats)
+    zone = round(SINE_FREQUENCY / rate)
+    _, cycles = spectrum.coherent_frequency(abs(SINE_FREQUENCY - zone * rate), rate, count)
+    alias = cycles * rate / count
+    frequency = zone * rate + (alias if SINE_FREQUENCY >= zone * rate else -alias)
+    return frequency, alias
+
+
+def calibrate(parameters, seed, folder, options):
+    """The tester's procedure on the die of `seed` at the options' repeat count."""
     folder = Path(folder)
+    repeats = options.calibration_repeats
 
     # CENTRING
-    centring = simulate(parameters, ["mode 0 0", "errors 0 0 0 0 0", f"dc 0 {tester.CENTRING_CONVERSIONS}"],
+    centring = simulate(parameters, [f"repeats {repeats}", "mode 0 0", "errors 0 0 0 0 0",
+                                     f"dc 0 {tester.CENTRING_CONVERSIONS}"],
                         folder / "centring", seed, noise_stream=1)
     die = centring.die
     if options.test_input_lsb is None:
@@ -389,9 +426,10 @@ def convert_die(parameters, seed, folder, options):
         centre = -options.test_input_lsb
 
     # TEST PAIRS
-    lines = []
+    steps = tester.plan(centre, repeats=repeats)
+    lines = [f"repeats {steps.repeats}"]
     selected = None
-    for cap_sel, input_lsb in tester.plan(centre):
+    for cap_sel, input_lsb in steps.pairs:
         if cap_sel != selected:
             lines.append(f"mode 1 {cap_sel}")
             selected = cap_sel
@@ -402,31 +440,73 @@ def convert_die(parameters, seed, folder, options):
     truth = true_words(die, parameters["c_unit_f"])
     result = DieResult(seed, die.offset_v / LSB, centre, truth, [0] * 5)
     try:
-        solution = tester.solve(results)
+        solution = tester.solve(results, repeats=steps.repeats)
         result.words = solution.words
         result.accepted, result.rejected = sum(solution.accepted), sum(solution.rejected)
     except tester.SaturatedError as error:
         result.saturated = str(error)
-
-    # SINE AT THE TEST FREQUENCY AND AT THE NEAREST PRIME CYCLE COUNT
-    phase = start_phase(seed)
-    prime_frequency, _ = spectrum.coherent_frequency(SINE_FREQUENCY, SAMPLE_RATE, options.conversions)
-    errors = " ".join(str(word) for word in result.words)
-    count = options.conversions
-    lines = ["mode 0 0", f"errors {errors}",
-             f"sine {TEST_AMPLITUDE_LSB:.4f} {SINE_FREQUENCY:.6f} {phase:.6f} {count}",
-             f"sine {TEST_AMPLITUDE_LSB:.4f} {prime_frequency:.6f} {phase:.6f} {count}"]
-    records = simulate(parameters, lines, folder / "sine", seed, noise_stream=3).records
-    result.sndr_db = spectrum.sndr(sine_record(records[:count], count), SINE_FREQUENCY, SAMPLE_RATE)
-    result.sndr_prime_db = spectrum.sndr(sine_record(records[count:], count), prime_frequency, SAMPLE_RATE)
     return result
 
 
-def convert_die_job(arguments):
-    return convert_die(*arguments)
+# Folder and noise stream of each count's sine run
+SINE_RUNS = {16: ("sine", 3), 0: ("sine_none", 4), 8: ("sine_8", 5), 48: ("sine_48", 6)}
+
+
+def convert_sine(parameters, seed, folder, words, repeats, options):
+    """SNDR of the sine at a repeat count with the given error words, and at 16 repeats that of the prime record.
+
+    Sixteen repeats convert the test sine and then the nearest prime cycle count, each over
+    `conversions`. Any other count converts one record of `short_conversions` at its nearest prime.
+    """
+    phase = start_phase(seed)
+    errors = " ".join(str(word) for word in words)
+    lines = [f"repeats {repeats}", "mode 0 0", f"errors {errors}"]
+    if repeats == tester.REPEATS:
+        count = options.conversions
+        prime_frequency, _ = spectrum.coherent_frequency(SINE_FREQUENCY, SAMPLE_RATE, count)
+        records = [(SINE_FREQUENCY, SINE_FREQUENCY), (prime_frequency, prime_frequency)]
+    else:
+        count = options.short_conversions
+        records = [record_frequency(repeats, count)]
+    lines += [f"sine {TEST_AMPLITUDE_LSB:.4f} {frequency:.6f} {phase:.6f} {count}" for frequency, _ in records]
+    name, stream = SINE_RUNS[repeats]
+    converted = simulate(parameters, lines, Path(folder) / name, seed, noise_stream=stream).records
+    rate = sample_rate(repeats)
+    return [spectrum.sndr(sine_record(converted[index * count:(index + 1) * count], count, repeats), alias, rate)
+            for index, (_, alias) in enumerate(records)]
+
+
+def convert_die(parameters, seed, folder, options):
+    """The tester's procedure on the die of `seed`, then the sine at each of the options' counts with the solved words."""
+    result = calibrate(parameters, seed, folder, options)
+    for repeats in options.counts:
+        figures = convert_sine(parameters, seed, folder, result.words, repeats, options)
+        result.sndr[repeats] = figures[0]
+        if repeats == tester.REPEATS:
+            result.sndr_prime_db = figures[1]
+    return result
+
+
+def calibrate_job(arguments):
+    return calibrate(*arguments)
+
+
+def sine_job(arguments):
+    return convert_sine(*arguments)
 
 
 # COMMAND BENCH
+
+def count_list(text):
+    counts = tuple(int(value) for value in text.split(","))
+    if len(set(counts)) != len(counts) or not set(counts) <= set(SINE_RUNS):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of distinct counts from 0, 8, 16 and 48")
+    return counts
+
+
+def figure_name(repeats, suffix="db"):
+    return {16: "sndr", 0: "sndr_none"}.get(repeats, f"sndr_{repeats}") + f"_{suffix}"
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -435,9 +515,14 @@ def main(argv=None):
     parser.add_argument("--noise-lsb", type=float, help="comparator noise forced to this, LSB rms at the comparator")
     parser.add_argument("--offset-sigmas", type=float, help="every die's comparator offset at this many sigma")
     parser.add_argument("--test-input-lsb", type=float, help="test pairs at this input, without centring")
-    parser.add_argument("--conversions", type=int, default=CONVERSIONS, help="conversions of each sine record")
+    parser.add_argument("--conversions", type=int, default=CONVERSIONS, help="conversions of each sixteen-repeat record")
+    parser.add_argument("--short-conversions", type=int, default=CONVERSIONS,
+                        help="conversions of the record at any other count")
+    parser.add_argument("--counts", type=count_list, default=COUNTS, help="repeat counts of the sine, for example 0,8,16,48")
+    parser.add_argument("--calibration-repeats", type=int, default=tester.REPEATS, choices=sorted(SINE_RUNS),
+                        help="repeat count of the tester's procedure")
     args = parser.parse_args(argv)
-    if args.seeds < 1 or args.jobs < 1 or args.conversions < 64:
+    if args.seeds < 1 or args.jobs < 1 or min(args.conversions, args.short_conversions) < 64:
         parser.error("seeds and jobs must be positive, and a record at least 64 conversions")
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or "")
@@ -449,7 +534,7 @@ def main(argv=None):
     except (SimulationError, ValueError) as error:
         print(f"block runs failed: {error}", file=sys.stderr)
         return 1
-    options = Options(args.test_input_lsb, args.conversions)
+    options = Options(args.test_input_lsb, args.conversions, args.counts, args.calibration_repeats, args.short_conversions)
     if args.noise_lsb is not None:
         parameters["noise_v"] = args.noise_lsb * LSB
         figures["noise_lsb"] = args.noise_lsb
@@ -457,30 +542,48 @@ def main(argv=None):
         parameters["offset_v"] = args.offset_sigmas * OFFSET_SIGMA_V
         parameters["offset_sigma_v"] = 0.0
 
-    jobs = [(parameters, seed, folder / f"seed{seed:02d}", options) for seed in range(1, args.seeds + 1)]
+    # Every die is calibrated once, and its words then convert the sine at each count.
+    seeds = range(1, args.seeds + 1)
+    die_folder = lambda seed: folder / f"seed{seed:02d}"
     try:
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            results = list(pool.map(convert_die_job, jobs))
+            results = list(pool.map(calibrate_job, [(parameters, seed, die_folder(seed), options) for seed in seeds]))
+            # longest runs first, so that the pool ends evenly
+            sines = [(parameters, result.seed, die_folder(result.seed), result.words, repeats, options)
+                     for repeats in sorted(args.counts, reverse=True) for result in results]
+            for (_, seed, _, _, repeats, _), figures_of_run in zip(sines, pool.map(sine_job, sines)):
+                result = results[seed - 1]
+                result.sndr[repeats] = figures_of_run[0]
+                if repeats == tester.REPEATS:
+                    result.sndr_prime_db = figures_of_run[1]
     except (SimulationError, ValueError) as error:
         print(f"model run failed: {error}", file=sys.stderr)
         return 1
 
+    others = [repeats for repeats in sorted(args.counts) if repeats != tester.REPEATS]
     for result in results:
         truth = " ".join(f"{value:+.3f}" for value in result.true_lsb)
         words = " ".join(f"{word / tester.STEPS_PER_LSB:+.3f}" for word in result.words)
         state = f"saturated ({result.saturated})" if result.saturated else f"{result.accepted} pairs, {result.rejected} rejected"
+        modes = "".join(f"{f'{repeats} repeats' if repeats else 'none'} {result.sndr[repeats]:.2f} dB, " for repeats in others)
+        sixteen = (f"SNDR {result.sndr_db:.2f} dB, prime {result.sndr_prime_db:.2f} dB"
+                   if tester.REPEATS in args.counts else "")
         print(f"* seed {result.seed:2d}: offset {result.offset_lsb:+6.2f} LSB, centred on {result.centring_lsb:+6.2f}, "
-              f"words {words} against {truth} LSB, worst {result.error_lsb:.3f}, {state}, "
-              f"SNDR {result.sndr_db:.2f} dB, prime {result.sndr_prime_db:.2f} dB")
+              f"words {words} against {truth} LSB, worst {result.error_lsb:.3f}, {state}, {modes}{sixteen}".rstrip(", "))
 
-    sndr = [result.sndr_db for result in results]
     summary = {
         "cal_err_lsb": max(result.error_lsb for result in results),
         "cal_saturated": sum(bool(result.saturated) for result in results),
         "cal_rejected": sum(result.rejected for result in results),
-        "sndr_db": statistics.median(sndr),
-        "sndr_min_db": min(sndr),
-        "sndr_prime_db": statistics.median(result.sndr_prime_db for result in results),
+        "cal_repeats": args.calibration_repeats,
+    }
+    for repeats in sorted(args.counts, key=lambda count: (count != tester.REPEATS, count)):
+        values = [result.sndr[repeats] for result in results]
+        summary[figure_name(repeats)] = statistics.median(values)
+        summary[figure_name(repeats, "min_db")] = min(values)
+        if repeats == tester.REPEATS:
+            summary["sndr_prime_db"] = statistics.median(result.sndr_prime_db for result in results)
+    summary |= {
         "noise_lsb": figures["noise_lsb"],
         "alpha": alpha(parameters),
         "c_unit_ff": parameters["c_unit_f"] * 1e15,

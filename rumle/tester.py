@@ -1,12 +1,15 @@
 """Production test of the top five capacitors: offset centring, dithered test pairs and the halving recursion."""
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from . import table
 
 CAPACITORS = 5                 # C8 to C4, CAP_SEL 0 to 4
 CENTRING_CONVERSIONS = 16
@@ -15,6 +18,8 @@ DITHER_SPAN_LSB = 4.0
 WORD_BITS = 14
 STEPS_PER_LSB = 16
 ERROR_WORD = (-128, 127)       # signed 8-bit, 1/16 LSB
+REPEATS = 16                   # the specification's count, REP = 0
+SEARCH_CODES = 32
 
 
 class SaturatedError(ValueError):
@@ -27,7 +32,14 @@ class SaturatedError(ValueError):
 
 
 @dataclass
+class Plan:
+    repeats: int               # repeat count of every conversion of the procedure
+    pairs: list                # (CAP_SEL, differential input in LSB) of each pair
+
+
+@dataclass
 class Solution:
+    repeats: int
     words: list                # ERR9 .. ERR5, 1/16 LSB
     errors_lsb: list           # the same before rounding
     pair_means_lsb: list       # N-side minus P-side result, averaged, C8 .. C4
@@ -64,11 +76,25 @@ def dither(pairs=PAIRS, span=DITHER_SPAN_LSB):
     return [span * ((index + 0.5) / pairs - 0.5) for index in range(pairs)]
 
 
-def plan(offset_lsb, pairs=PAIRS):
-    """(CAP_SEL, differential input in LSB) of each pair, the input centred on minus the offset."""
+def check_repeats(repeats):
+    if isinstance(repeats, bool) or repeats not in table.REPEAT_COUNTS.values():
+        raise ValueError(f"{repeats!r} repeats is not a REP setting")
+    return int(repeats)
+
+
+def plan(offset_lsb, pairs=PAIRS, repeats=REPEATS):
+    """The pairs at a repeat count, the input centred on minus the offset."""
     if not math.isfinite(offset_lsb):
         raise ValueError(f"offset {offset_lsb} is not finite")
-    return [(cap_sel, -offset_lsb + step) for cap_sel in range(CAPACITORS) for step in dither(pairs)]
+    return Plan(check_repeats(repeats),
+                [(cap_sel, -offset_lsb + step) for cap_sel in range(CAPACITORS) for step in dither(pairs)])
+
+
+@functools.cache
+def possible_results(repeats):
+    """Every DOUT that a test conversion can give at a repeat count: 16 s - 248 - T(n), two's complement."""
+    entries = table.controller_table(check_repeats(repeats))
+    return frozenset((16 * search - 248 - entry) % (1 << WORD_BITS) for search in range(SEARCH_CODES) for entry in entries)
 
 
 def rounded_word(error_lsb):
@@ -103,13 +129,14 @@ def halving(pair_means):
     return errors
 
 
-def solve(results):
-    """Error words from test conversions (cap_sel, tph, dout, ovr), taken in pairs in the order converted.
+def solve(results, repeats=REPEATS):
+    """Error words from test conversions (cap_sel, tph, dout, ovr) at a repeat count, taken in pairs in the order converted.
 
     A pair is a P-side test (TPH 0) followed by an N-side test (TPH 1) of the same capacitor. A pair
     with a saturated conversion is rejected. Pairs of CAP_SEL 5 to 7 measure the offset alone and are
-    not used.
+    not used. A word that the count cannot give fails, so that a log taken at another count is not solved.
     """
+    possible = possible_results(repeats)
     results = list(results)
     if len(results) % 2:
         raise ValueError(f"{len(results)} test conversions do not form pairs")
@@ -124,6 +151,9 @@ def solve(results):
         cap_sel = first[0]
         if cap_sel not in range(8):
             raise ValueError(f"conversion {index}: CAP_SEL {cap_sel!r}")
+        for number, result in ((index, first), (index + 1, second)):
+            if check_word(result[2]) not in possible:
+                raise ValueError(f"conversion {number}: DOUT {result[2]} is not a test result at {repeats} repeats")
         if cap_sel >= CAPACITORS:
             continue
         positive, negative = signed_result(first[2]), signed_result(second[2])
@@ -142,6 +172,7 @@ def solve(results):
     means = [float(np.mean(differences[cap_sel])) for cap_sel in range(CAPACITORS)]
     errors = halving(means)
     return Solution(
+        repeats=repeats,
         words=[rounded_word(error) for error in errors],
         errors_lsb=errors,
         pair_means_lsb=means,
@@ -151,12 +182,13 @@ def solve(results):
 
 
 def read_log(path):
-    """Normal-mode words and test conversions of a tester log.
+    """Repeat count, normal-mode words and test conversions of a tester log.
 
-    Lines are `normal DOUT OVR` and `test CAP_SEL TPH DOUT OVR`; blank lines and lines starting
-    with # are skipped.
+    The first line names the count, `repeats R`; then lines are `normal DOUT OVR` and
+    `test CAP_SEL TPH DOUT OVR`. Blank lines and lines starting with # are skipped.
     """
     path = Path(path)
+    repeats = None
     normal, tests = [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -166,13 +198,19 @@ def read_log(path):
             values = [int(field) for field in fields[1:]]
         except ValueError:
             raise ValueError(f"{path}:{number}: unreadable number") from None
-        if fields[0] == "normal" and len(values) == 2 and values[1] in (0, 1):
+        if repeats is None:
+            if fields[0] != "repeats" or len(values) != 1:
+                raise ValueError(f"{path}:{number}: the log must first name its count, 'repeats R'")
+            repeats = check_repeats(values[0])
+        elif fields[0] == "normal" and len(values) == 2 and values[1] in (0, 1):
             normal.append(values[0])
         elif fields[0] == "test" and len(values) == 4 and values[1] in (0, 1) and values[3] in (0, 1):
             tests.append(tuple(values))
         else:
             raise ValueError(f"{path}:{number}: not a tester line: {line.strip()}")
-    return normal, tests
+    if repeats is None:
+        raise ValueError(f"{path} holds no conversion")
+    return repeats, normal, tests
 
 
 def main(argv=None):
@@ -180,11 +218,12 @@ def main(argv=None):
     parser.add_argument("log", type=Path)
     parser.add_argument("--out", type=Path, required=True, help="file for ERR9 to ERR5")
     args = parser.parse_args(argv)
-    normal, tests = read_log(args.log)
+    repeats, normal, tests = read_log(args.log)
+    print(f"repeats = {repeats}")
     if normal:
         print(f"offset_lsb = {centring_offset(normal):.4f}")
     try:
-        solution = solve(tests)
+        solution = solve(tests, repeats)
     except SaturatedError as error:
         print(f"saturated: {error}", file=sys.stderr)
         return 2

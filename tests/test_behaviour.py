@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rumle import behaviour, table
+from rumle import behaviour, spectrum, table
 
 
 def rms_error(sigma, bound, count=40000, seed=7):
@@ -49,3 +49,46 @@ def test_output_word_rejects(code, ones, errors):
 def test_convert_rejects_nan():
     with pytest.raises(ValueError):
         behaviour.convert([np.nan], 0.4, table.table(0.4, 0.8), np.random.default_rng(0))
+
+
+# REPEAT COUNTS
+
+def sine_sndr(repeats, sigma=0.33, count=4096, seed=11):
+    rate = 1.0 / (16 + repeats)
+    frequency, _ = spectrum.coherent_frequency(0.47 * rate, rate, count)
+    inputs = 426.67 * np.sin(2 * np.pi * frequency / rate * np.arange(count) + 0.3)
+    values = behaviour.convert(inputs, sigma, table.controller_table(repeats), np.random.default_rng(seed), repeats)
+    return spectrum.sndr(values, frequency, rate)
+
+
+def test_sndr_grows_with_the_repeats():
+    figures = {repeats: sine_sndr(repeats) for repeats in (0, 8, 16, 48)}
+    assert figures[0] < figures[8] < figures[16] < figures[48]
+    # without repeats the error is the quantisation and the noise of the last decision
+    assert figures[0] == pytest.approx(20 * np.log10(426.67 / np.sqrt(2) / np.sqrt(1 / 12 + 0.33**2)), abs=0.3)
+    assert figures[8] == pytest.approx(62.6, abs=0.6)
+    assert figures[16] == pytest.approx(65.7, abs=0.6)
+    assert figures[48] == pytest.approx(69.5, abs=0.6)
+
+
+def test_noise_free_code_without_repeats():
+    # the output is the code's centre, so inputs either side of it read alike
+    rng = np.random.default_rng(1)
+    values = behaviour.convert([12.2, 12.8, -0.3], 0.0, [0], rng, repeats=0)
+    assert values == pytest.approx([12.5, 12.5, -0.5], abs=1e-12)
+
+
+def test_output_word_without_repeats():
+    # the count is always 0, which is also every repeat agreeing, so both ends of the code saturate
+    assert behaviour.output_word(0, 0, [0] * 5, [0]) == (8, True)
+    assert behaviour.output_word(1023, 0, [0] * 5, [0]) == (16376, True)
+    assert behaviour.output_word(1, 0, [0] * 5, [0]) == (24, False)
+    assert behaviour.output_word(1022, 0, [-3] * 5, [0]) == (16 * 1022 + 8 - 15, False)
+    with pytest.raises(ValueError):
+        behaviour.output_word(5, 1, [0] * 5, [0])
+
+
+@pytest.mark.parametrize("repeats, entries", [(8, table.controller_table(16)), (0, table.controller_table(8)), (48, [])])
+def test_convert_rejects_a_table_of_another_count(repeats, entries):
+    with pytest.raises(ValueError):
+        behaviour.convert([1.0], 0.33, entries, np.random.default_rng(0), repeats)

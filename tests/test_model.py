@@ -176,6 +176,90 @@ def test_seed_sets_the_die_and_stream_the_noise(program, nominal, tmp_path):
     assert 0.001 < np.std(spread[:-2]) < 0.05
 
 
+# REPEAT COUNTS
+
+@pytest.mark.parametrize("repeats", [0, 8, 48])
+def test_conversion_takes_sixteen_cycles_and_the_repeats(program, nominal, tmp_path, repeats):
+    # the openings of a 93.75 kHz sine fall (16 + R) cycles apart, and noise-free repeats all agree
+    lines = [f"repeats {repeats}", "sine 400 93750 0.7 6"]
+    records = model.simulate(nominal, lines, tmp_path, 1, program=program).records
+    period = (16 + repeats) * model.CLOCK
+    assert 1 / period == pytest.approx(model.sample_rate(repeats))
+    for index, record in enumerate(records):
+        assert record.vin_lsb == pytest.approx(400 * math.sin(2 * math.pi * 93750 * index * period + 0.7), abs=1e-3)
+        assert record.ones in (0, repeats) and record.test_en == 0
+
+
+@pytest.mark.parametrize("repeats", [0, 8, 48])
+def test_noise_free_dc_inputs_at_each_count(program, nominal, tmp_path, repeats):
+    alpha = model.alpha(nominal)
+    targets = [-460.05, -1.05, 0.05, 255.05, 459.95]
+    lines = [f"repeats {repeats}", "mode 0 0"] + [f"dc {alpha * target:.6f} 1" for target in targets]
+    records = model.simulate(nominal, lines, tmp_path, 1, program=program).records
+    for target, record in zip(targets, records):
+        assert record.dout / 16 - 512 == pytest.approx(target, abs=0.5)
+        assert exact_output(record, nominal) == pytest.approx(target, abs=0.01) or repeats == 0
+        assert record.ovr == 0
+    if repeats == 0:
+        # the code's centre, and nothing from the residue
+        assert [record.dout % 16 for record in records] == [8] * len(targets)
+
+
+def test_no_repeats_saturate_at_both_ends(program, nominal, tmp_path):
+    alpha = model.alpha(nominal)
+    lines = ["repeats 0"] + [f"dc {alpha * target:.6f} 1" for target in (-514, 514, -510.5, 510.5)]
+    records = model.simulate(nominal, lines, tmp_path, 1, program=program).records
+    assert [(record.code, record.dout, record.ovr) for record in records] == [
+        (0, 8, 1), (1023, 16376, 1), (1, 24, 0), (1022, 16360, 0)]
+
+
+def test_repeats_are_set_in_power_down(program, nominal, tmp_path):
+    # a count holds across mode lines until the next repeats line
+    lines = ["repeats 48", "dc 3.8 1", "mode 1 0", "dc 0.3 2", "mode 0 0", "dc 3.8 1", "repeats 16", "dc 3.8 1"]
+    records = model.simulate(nominal, lines, tmp_path, 1, program=program).records
+    assert [record.test_en for record in records] == [0, 1, 1, 0, 0]
+    assert [record.ones for record in records[::3]] == [48, 48] and records[4].ones == 16
+    assert {records[1].ones, records[2].ones} <= {0, 48}
+
+
+@pytest.mark.parametrize("repeats", [0, 8, 48])
+def test_tester_procedure_at_another_count(program, nominal, tmp_path, monkeypatch, repeats):
+    # one die with noise, mismatch and offset calibrated at the count, as model_calibration is at sixteen
+    monkeypatch.setattr(model, "PROGRAM", program)
+    drawn = nominal | {"mismatch": 0.03, "offset_sigma_v": 9.5e-3, "noise_v": 0.33 * LSB}
+    result = model.calibrate(drawn, 1, tmp_path, model.Options(calibration_repeats=repeats))
+    assert not result.saturated and result.accepted == 5 * tester.PAIRS
+    assert result.error_lsb < 0.25
+    assert (tmp_path / "tests" / "stimulus.txt").read_text().startswith(f"repeats {repeats}\n")
+
+
+def test_words_of_sixteen_repeats_convert_at_every_count(program, nominal, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "PROGRAM", program)
+    drawn = nominal | {"mismatch": 0.03, "offset_sigma_v": 9.5e-3, "noise_v": 0.33 * LSB}
+    options = model.Options(conversions=64, counts=(0, 8, 48), short_conversions=512)
+    result = model.convert_die(drawn, 2, tmp_path, options)
+    assert result.sndr[0] < result.sndr[8] < result.sndr[48]
+    assert result.sndr[0] == pytest.approx(56.8, abs=1.0)
+    assert math.isnan(result.sndr_db)
+    for name in ("sine_none", "sine_8", "sine_48"):
+        assert (tmp_path / name / "stimulus.txt").read_text().splitlines()[2] == "errors " + " ".join(map(str, result.words))
+
+
+def test_record_frequency_is_coherent_near_the_test_sine():
+    for repeats, (frequency, alias) in [(repeats, model.record_frequency(repeats, 1024)) for repeats in (0, 8, 48)]:
+        rate = model.sample_rate(repeats)
+        cycles = alias * 1024 / rate
+        assert cycles == pytest.approx(round(cycles), abs=1e-9) and alias < rate / 2
+        assert all(round(cycles) % divisor for divisor in range(2, int(cycles**0.5) + 1))
+        assert abs(frequency - 93750) < 0.01 * 93750
+    # above the 50 kHz Nyquist frequency at 48 repeats: 61 cycles of the alias, below 64 of the test sine
+    frequency, alias = model.record_frequency(48, 1024)
+    assert alias == pytest.approx(61 * 1e5 / 1024) and frequency == pytest.approx(1e5 - alias)
+    assert model.sample_rate(0) == pytest.approx(400e3) and model.sample_rate(8) == pytest.approx(266666.667)
+    with pytest.raises(ValueError):
+        model.sample_rate(12)
+
+
 # BAD INPUTS
 
 def vvp(program, parameters, stimulus, folder):
@@ -199,7 +283,8 @@ def test_garbled_parameters_fail(program, tmp_path):
 
 def test_garbled_stimulus_fails(program, nominal, tmp_path):
     assert vvp(program, CASES / "model_parameters.txt", CASES / "model_garbled_stimulus.txt", tmp_path).returncode != 0
-    for line in ["dc 12 0", "mode 2 0", "errors 0 0 0 0 128", "ramp 1 2", "sine 400 -5 0 8"]:
+    for line in ["dc 12 0", "mode 2 0", "errors 0 0 0 0 128", "ramp 1 2", "sine 400 -5 0 8", "repeats 12", "repeats",
+                 "repeats 8 8"]:
         with pytest.raises(model.SimulationError):
             model.simulate(nominal, [line], tmp_path, 1, program=program)
 

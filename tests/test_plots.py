@@ -196,7 +196,6 @@ def test_words_that_disagree_with_the_log_fail(tmp_path):
 
 
 def test_plots_are_drawn(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is not installed; CI does not install it")
     from matplotlib import pyplot
 
     spec, linearity = write_runs(tmp_path / "run")
@@ -209,7 +208,6 @@ def test_plots_are_drawn(tmp_path):
 
 
 def test_blank_layout_fails(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is not installed; CI does not install it")
     from matplotlib import pyplot
 
     spec, linearity = write_runs(tmp_path / "run")

@@ -47,3 +47,41 @@ def test_generated_file_is_current(tmp_path):
     committed = Path(__file__).parents[1] / "rtl" / "rumle_table.svh"
     sigma = table.SIGMA_COMPARATOR_LSB / table.ALPHA
     assert committed.read_text() == table.verilog(table.controller_tables(), sigma, table.BOUND_LSB)
+
+
+# ONE TABLE FOR EACH COUNT
+
+@pytest.mark.parametrize("setting, repeats", sorted(table.REPEAT_COUNTS.items()))
+def test_controller_table_at_each_count(setting, repeats):
+    entries = table.controller_tables()[setting]
+    assert entries == table.controller_table(repeats)
+    assert len(entries) == repeats + 1
+    assert all(entries[n] == -entries[repeats - n] for n in range(repeats + 1))
+    assert all(later <= earlier for earlier, later in zip(entries, entries[1:]))
+    if repeats:
+        # the ends sit at the bound, and a lone one is a smaller estimate than none
+        assert entries[0] == 13 and entries[-1] == -13
+        assert 0 < entries[1] < entries[0]
+
+
+def test_no_repeats_estimates_zero():
+    # the search would return the lower end of the bound, -13, with nothing to weigh
+    assert table.controller_table(0) == [0]
+    assert table.table(0.4, 0.8, 0) == [0]
+    assert table.estimate(0, 0.4, 0.8, 0) == pytest.approx(-0.8)
+
+
+def test_more_repeats_resolve_finer():
+    # six ones of eight and 36 of 48 are the same share, so the same estimate
+    eight, many = table.controller_table(8), table.controller_table(48)
+    assert many[36] == eight[6]
+    assert len(set(many)) > len(set(table.controller_table(16))) > len(set(eight))
+
+
+def test_verilog_rejects_a_table_of_another_length():
+    tables = table.controller_tables()
+    tables[2] = table.controller_table(16)
+    with pytest.raises(ValueError):
+        table.verilog(tables, 0.34, 0.8)
+    with pytest.raises(ValueError):
+        table.verilog({4: [0]}, 0.34, 0.8)

@@ -61,7 +61,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
 - `make records` runs the model's recorded cases of the design review (noise forced, offset at +4 sigma, a saturated test input) and the converter at full scale at fast_hot.
 - `make linearity` runs the model's code-density test of one calibrated die.
-- `make plots PLOT_RUNS=build/signoff/rumle/spec` redraws the pictures in `doc/` from a signoff run, the linearity run and the crossings. It needs matplotlib, which CI does not install.
+- `make plots PLOT_RUNS=build/signoff/rumle/spec` redraws the pictures in `doc/` from a signoff run, the linearity run and the crossings.
 
 Two whole runs of `.ci/run` on 8 cores, each from a clean clone with an empty HOME, took 25.5 and 27.2 minutes, against an aim of 30. In the first, the stock flow took 3 minutes, the rows of `signoff/rumle.toml` 17 and its planted faults 5. On 2 cores it will take about three times as long.
 

@@ -117,6 +117,45 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **ngspice stopped with "timestep too small" at the last point of a 2.7 or 2.75 us run** in the offset bench's fine ramps. They now end at 2.6 us.
 - **The test swap dips the top plate.** The C8 pull-down is faster than the pull-ups of the lower caps, so the top plate of the side under test drops by 0.87 V for about 2 ns and reaches 0.03 V at slow_cold (settling bench, swap_low_v). The swap error at the first comparison is below 1e-6 LSB.
 
+## Repeats per burst
+
+The model sets REP from its stimulus (`repeats 0`, `8`, `16` or `48`) while RSTN is held low, as it sets TEST_EN, and every wait follows the 16 + R cycles of a conversion. The model bench calibrates each die once by the tester's procedure at sixteen repeats, so model_calibration is judged there, and then converts the sine at every count with the same words. The sixteen-repeat records are unchanged (1024 conversions at the test sine and 1024 at the nearest prime cycle count), and their figures are the same as before (65.17, 65.01 and 65.24 dB). Every other count converts one record of 1024 conversions at the prime cycle count nearest the test sine at its own rate.
+
+| repeats | REP | rate (kS/s) | sine (kHz) | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| none | 1 | 400 | 94.14 | 56.78 | 57.03 | 56.92 |
+| 8 | 2 | 266.7 | 93.49 | 62.45 | 62.37 | 62.40 |
+| 16 | 0 | 200 | 93.75 | 65.17 | 65.01 | 65.24 |
+| 48 | 3 | 100 | 94.04 | 68.16 | 68.33 | 68.18 |
+
+The figures are model SNDR in dB, the median of 20 dies, from `signoff sim signoff/rumle.toml model --corner CORNER` with three model processes (112 to 116 s a corner on the shared machine). The lowest die at 48 repeats reads 66.6 dB at tt. With the comparator noise forced to 0.40 LSB at tt (`make records`, noise_040), none reads 55.86, 8 reads 62.38 and 48 reads 66.11 dB, so the 48-repeat row is the first to go as the noise rises (R29).
+
+- **The test sine lies above the Nyquist frequency at 48 repeats.** The SNDR fit refuses a frequency above half the rate, so the 48-repeat record is undersampled: 94.04 kHz, which is 61 cycles of its 5.96 kHz alias in 1024 conversions, and the fit is made at the alias. For three dies a record at 45.6 kHz, below the Nyquist frequency, read within 0.7 dB of it either way.
+- **48 repeats lie 1.3 dB under the behavioural SAR (68.2 against 69.5 dB).** The loss is the capacitor mismatch that test mode leaves. With the true error words (rounded to 1/16 LSB), seeds 1, 9 and 11 read 68.8, 67.0 and 67.7 dB, and with no mismatch at all 69.6, 69.0 and 69.6 dB. C3 to C0 and the dummy are not calibrated (R26), and the rounding of the words adds to it. The input's feedthrough and the sampling terms take up to 0.8 dB more.
+- **Without repeats a conversion has no repeat to log.** The model's log then gives the tenth decision's top-plate difference in both of its top-plate columns.
+- **The analog model kept 32 comparisons a conversion.** A 48-repeat conversion makes 58, which the harness would have rejected, so it keeps 64.
+- **Icarus 13 has no `inside` expression.** The stimulus reader compares the count with each setting in turn.
+- **Test mode without repeats reads whole search levels.** Each test result is then 16 s - 248, so only the dither (0.25 LSB between pairs) and the comparator noise resolve a capacitor's error. Five dies at tt calibrated at each count gave worst word errors of 0.14 to 0.19 LSB without repeats, against 0.03 to 0.09 LSB at 8, 16 and 48.
+- **A tester log solved at the wrong count gives wrong words without an error.** The log now names its count on its first line (`repeats R`), and the solver fails on a test result that the table of that count cannot give. Without repeats every result is 8 modulo 16, so a sixteen-repeat log read as one without repeats fails at its first pair.
+
+## Repeat counts on the transistors
+
+The convert decks share one body (bench/convert.inc), which takes the repeat count and sets REP, the conversion length of 16 + R cycles, the input steps and the length of the run from it. The convert bench runs sixteen repeats at every corner, and convert_none, convert_8 and convert_48 run the other counts at tt. Each deck converts the same six DC inputs, the first right after power-down release, on the extracted core with the DAC, SR latch and power cell as schematics and the controller RTL in Icarus. The post fails unless it finds exactly six conversions of 16 + R cycles, each with 10 + R comparator clock edges.
+
+| repeats | rate (kS/s) | DC inputs (LSB) | first conversion (LSB) | analog power (uW) | energy (pJ) | run time |
+|---|---|---|---|---|---|---|
+| none | 400 | 0.472 | 0.292 | 7.19 | 18.0 | 54 s |
+| 8 | 266.7 | 0.764 | 0.515 | 5.70 | 21.4 | 72 s |
+| 16 | 200 | 0.764 | 0.515 | 4.94 | 24.7 | 91 s |
+| 48 | 100 | 0.764 | 0.515 | 3.79 | 37.9 | 177 s |
+
+The figures are from `signoff sim -j 1 --samples 0 signoff/rumle.toml BENCH --corner tt` with BENCH convert_none, convert_8, convert and convert_48, and the run times are from the shared machine with a second simulation beside each. The analog power is that of VDDA and VREF over the five whole conversions after the first, integrated on the simulator's own time points from 3.25 cycles after the first DRDY edge, in a sampling phase where neither the DAC nor the comparator switches. At sixteen repeats it reads 4.94 uW against the sine bench's 4.93 uW. Each repeat costs about 0.42 pJ, one comparator decision.
+
+- **Fixed step times do not carry over to other lengths.** The convert bench changes each input ten cycles before its conversion would start with the shortest reset delay. The conversions start 5.2 cycles after release at tt, so the steps land 16.8 cycles into the conversion before, in its repeats, where the bench measures the feedthrough (see Repeats and memory). The same rule would put the step 0.8 cycles into the conversion before at 16 cycles, which would then sample the next input, and into the decisions at 24 cycles. The other counts therefore step each input in cycle 2 of its own conversion, 3.2 cycles (500 ns) before the switch opens. Their post fails if an input moves between two cycles before its opening and its result. The sixteen-repeat bench keeps its steps, and its figures are unchanged.
+- **8 and 48 repeats give the same six codes as 16.** The residues of the six inputs lie far enough from the trip point that every repeat agrees, and each count's table gives the same bound of 13/16 LSB there. These benches therefore check the sequence, the DAC and the comparator at each length, while the inner table entries are covered by the logic bench and the model.
+- **The runs stop 12 cycles after the sixth conversion would end with no reset delay.** The convert bench ran 36 us before, 3.2 us past its sixth result at tt. It now stops at 33.9 us, which still leaves the power window 2.5 cycles at slow_cold, where the reset delay is longest (dc_err_lsb 0.725 and wake_err_lsb 0.086 there, as before).
+- **DAC settling with 8 ns for the controller (R28).** The settling bench now starts the C8 steps and the test swap 8 ns after the CLK edge, and reads them at the same falling edge at 45% duty. At slow_cold err_lsb stays at 4.27e-5 LSB (`signoff sim -j 1 --samples 0 signoff/rumle.toml settling --corner slow_cold`, 162 s). The worst read is a remainder of 0.1 uV after the C8 half steps down, which is the same with the steps at the edge, so it is not a settling tail. The up step went from 1.9e-6 to 1.2e-5 LSB and the swap read in cycle 7 from 1.8e-6 to 1.6e-5 LSB.
+
 ## Controller flow
 
 The controller goes through the stock flow on sky130hd with `make build` (scripts/flow.sh, settings in flow/config.mk, constraints in flow/constraint.sdc), and the flow bench judges the routed database one corner at a time.

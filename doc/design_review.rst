@@ -317,3 +317,94 @@ measured gains.
        midway between two decision levels, and prints each input's distance.
      - model_agreement in signoff, and ``tests/test_agree.py`` for the chooser
        at known gains.
+
+Review beyond the specification
+-------------------------------
+
+With every locked row met, the as-built converter was read again for the work
+beyond the specification: repeats per burst, a controller at a third of its
+power, and the DAC drawn. A behavioural SAR with the project's own tables,
+written apart from the model, gave the figures for the other repeat counts.
+R24 to R26 belong to the drawn DAC, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - major
+     - The routed controller drew 64.2 uW at tt, thirteen times the analog
+       half. All 82 flip-flops took every CLK edge, and the adders of the
+       output sum followed the code and the count through 26 of the 32 cycles,
+       though DOUT reads them once.
+     - CONTROLLER_R23_FIX
+     - Own row controller_power at tt (flow bench), with the figure at every
+       repeat count printed beside it.
+   * - R24
+     - major
+     - The 2 x 2 um unit holds 1.4% sigma by the kit's mismatch model, half
+       the specification's 3%, and the DAC's charge is about half the
+       conversion's energy. A 1 x 1 um unit would hold 2.9% at a third of the
+       capacitance, but both of the kit's generators clamp cap_mim_m3_1 at
+       2 um.
+     - The unit stays 2 x 2 um. The analog energy is cut at the comparator
+       when it is next worked.
+     - Not yet: the energy split by supply and block belongs to the drawn DAC.
+   * - R25
+     - minor
+     - The input couples about 3 fF onto each held top plate (near 320 ppm),
+       and the drawn DAC's top-plate wiring can add to it.
+     - An own row holds the coupling at 400 ppm or less at every corner once
+       the DAC is drawn.
+     - Not yet: the row comes with the drawn DAC. Today the convert bench
+       reads 312 ppm at tt.
+   * - R26
+     - major
+     - A DAC weight row of 0.1 LSB for every half is loose where test mode
+       does not reach. A 0.1 LSB error on a dummy half shifts every residue by
+       0.1 LSB with the sign of the tenth decision, and with the lower halves
+       at that limit sixteen repeats fall to about 57 dB.
+     - The drawn DAC's row takes each half's error over its own limit, 0.1 LSB
+       for C8 to C4 and 0.025 LSB for C3 to C0 and the dummy, at 1 or less.
+     - Not yet: the row comes with the drawn DAC.
+   * - R27
+     - major
+     - Clock gates enabled in a list of named cycles miss edges. With no
+       repeats the tenth decision is registered at the same edge as DOUT, so a
+       held code puts the previous conversion's bit 0 into DOUT. DRDY in a
+       group clocked once a conversion never falls, a count clocked only in
+       the repeats never clears, and without the test swap's edge both tests
+       of a pair read alike.
+     - A group's enable is true in every cycle where its next state differs
+       from its present one. With no repeats the output sum reads the live
+       decision.
+     - The logic bench runs the gated controller in lockstep with the ungated
+       one at every count, in both modes and across power-down release
+       (logic_bench in signoff, on the RTL and the routed netlist). The
+       planted fault ctrl_enable_slip fails it.
+   * - R28
+     - minor
+     - A 16 uW row is under what gating can reach (about 14 uW before any
+       logic), and a gate in the path of the DAC lines takes 0.55 to 0.8 ns
+       at the slow library, where their setup slack was 0.22 ns.
+     - The row is 20 uW. The controller's output budget grows from 4 to 8 ns
+       of the DAC's settling time.
+     - controller_power and the four slacks (flow bench); dac_settling at
+       slow_cold with the steps 8 ns after the edge (settling bench, SETTLING_R28).
+   * - R29
+     - minor
+     - The mode rows hold only up to about 0.38 LSB of comparator noise. With
+       no repeats the error is about the square root of 1/12 plus the noise
+       squared, 8 repeats lose about 3 dB from 16, and at 48 repeats the fixed
+       table scales each estimate by its nominal noise over the true one.
+     - Today's comparator (0.29 to 0.33 LSB) meets the mode rows. The
+       window's upper end moves to 0.38 LSB when the comparator is next
+       worked.
+     - Own rows model_sndr_none, model_sndr_8 and model_sndr_48 at every
+       corner (model bench). With the noise forced to 0.40 LSB, the
+       noise_040 record of ``make records`` reads RECORD_NOISE_040.

@@ -7,10 +7,12 @@ export DESIGN_NICKNAME = rumle_ctrl
 export PLATFORM        = sky130hd
 
 # SYNTHESIS
+# ABC maps for area, because at 6.4 MHz every cell saved is power saved.
 export VERILOG_FILES        = $(PROJECT)/rtl/rumle_ctrl.sv
 export VERILOG_INCLUDE_DIRS = $(PROJECT)/rtl
 export SYNTH_HDL_FRONTEND   = slang
 export SYNTH_ARGS           = -noabc
+export ABC_AREA             = 1
 export SDC_FILE             = $(FLOW_DIR)constraint.sdc
 
 # CORNERS
@@ -22,8 +24,18 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# Timing-driven placement reads a worst slack of -112.9 ns that no timing report of the design
+# shows and rebuffers about 80 nets with buf_4, so it is off.
+export CORE_UTILIZATION  = 50
+export PLACE_DENSITY     = 0.70
+export GPL_TIMING_DRIVEN = 0
+
+# CLOCK TREE
+# Only the free-running clock gets a tree, of the smallest buffers. Each clock gate drives its own
+# group directly, and the DAC and output groups take the gate of twice the drive for the slew.
+export CTS_ARGS = -repair_clock_nets -clk_nets clk \
+    -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 \
+    -no_insertion_delay -dont_use_dummy_load
 
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.1

@@ -10,8 +10,10 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_input_transition 0.2 [get_ports clk]
 
-# CLKC is CLK gated by the comparing register, forwarded to the comparator's clock gate. The decision
-# inputs are timed from its falling edge, so the gate's own delay counts against the decision.
+# CLKC is the inverted output of an integrated clock gate on the inverted clock, enabled by the
+# comparing register, so it falls with CLK in the comparison cycles only. The timer checks the gate's
+# enable against its latch. The decision inputs are timed from the falling edge of CLKC, so the gate's
+# own delay counts against the decision.
 create_generated_clock -name clkc -source [get_ports clk] -combinational [get_ports clkc]
 
 # DERATES
@@ -26,16 +28,18 @@ set_load 0.05 [all_outputs]
 # DECISION
 # At slow_cold Q settles 21 to 26 ns after CLKC falls for inputs 1 to 15 uV from the trip (design
 # notes, "Repeats and memory"), and the wiring adds 1 ns. The SR latch holds the decision through the
-# reset phase.
+# reset phase. Q also enables the clock gates of the DAC lines and the count, whose latches must take
+# it before CLK rises.
 set decision [get_ports {q qb}]
 set_input_delay -clock clkc -clock_fall -max 27.0 $decision
 set_input_delay -clock clkc -clock_fall -min 0.5 $decision
 
 # ANALOG OUTPUTS
-# The DAC settles while CLK is high, and its budget leaves 5 ns for the logic and the DAC's gates, of
-# which the controller takes 4 ns from the CLK pin. SAMPLE gets the same budget.
+# The DAC settles while CLK is high. The controller takes 8 ns of that from the CLK pin, because the
+# DAC lines pass a clock gate, and the settling testbench steps the DAC 8 ns after the edge. SAMPLE
+# gets the same budget.
 set analog [get_ports {sample ap[*] bp[*] an[*] bn[*]}]
-set_output_delay -clock clk -max [expr {$period - 4.0}] $analog
+set_output_delay -clock clk -max [expr {$period - 8.0}] $analog
 set_output_delay -clock clk -min 0.0 $analog
 
 # DIGITAL OUTPUTS
@@ -47,8 +51,8 @@ set_output_delay -clock clk -min 0.0 $digital
 
 # RESET AND STATIC INPUTS
 # RSTN is asserted asynchronously by the power cell and released through the controller's two-stage
-# synchroniser. TEST_EN and CAP_SEL change only in power-down and the error words are static. They
-# keep a bound of one period from the pin and no hold or removal check.
-set static [get_ports {rstn test_en cap_sel[*] err9[*] err8[*] err7[*] err6[*] err5[*]}]
+# synchroniser. TEST_EN, CAP_SEL and REP change only in power-down and the error words are static.
+# They keep a bound of one period from the pin and no hold or removal check.
+set static [get_ports {rstn test_en cap_sel[*] rep[*] err9[*] err8[*] err7[*] err6[*] err5[*]}]
 set_max_delay -ignore_clock_latency $period -from $static
 set_false_path -hold -from $static

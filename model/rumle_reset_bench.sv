@@ -6,7 +6,7 @@ module rumle_reset_bench;
     localparam real HALF_PERIOD = 78.125;  // ns
     localparam real SETTLE = 5.0;          // ns, RSTN reaches the outputs through two unit-delay flops
     localparam int  HOLD = 4;              // cycles in reset
-    localparam int  CYCLES = 3 * 32 + 12;  // cycles run after each release
+    localparam int  CYCLES = 2 * 64 + 12;  // cycles run after each release, two conversions at REP 3
     localparam int  RESULTS = 2;           // least results after each release
 
     logic        clk = 1'b0, rstn = 1'bx, test_en = 1'b0;
@@ -68,12 +68,14 @@ module rumle_reset_bench;
         if (drdy === 1'b1)
             results++;
 
-    // RSTN falls from its power-up state and is released at a falling edge.
-    task automatic run_mode(bit test, int select, real assert_at);
+    // RSTN falls from its power-up state and is released at a falling edge. REP takes its new setting
+    // in power-down.
+    task automatic run_mode(bit test, int select, int setting, real assert_at);
         #(assert_at);
         rstn = 1'b0;
         test_en = test;
         cap_sel = 3'(select);
+        rep = 2'(setting);
         #(SETTLE);
         sample_outputs("after RSTN fell");
         running = 1'b1;
@@ -83,15 +85,18 @@ module rumle_reset_bench;
         repeat (CYCLES) @(posedge clk);
         #(SETTLE);
         if (results < RESULTS)
-            $fatal(1, "%0d results after the release in mode %0d %0d, expected %0d or more", results, test, select,
-                   RESULTS);
+            $fatal(1, "%0d results after the release in mode %0d %0d at REP %0d, expected %0d or more", results, test,
+                   select, setting, RESULTS);
     endtask
 
     initial begin
-        run_mode(1'b0, 0, 1.0);
-        run_mode(1'b1, 1, 40.0);
-        run_mode(1'b1, 7, HALF_PERIOD + 40.0);
-        run_mode(1'b0, 0, 17.0);
+        run_mode(1'b0, 0, 0, 1.0);
+        run_mode(1'b1, 1, 1, 40.0);
+        run_mode(1'b1, 7, 2, HALF_PERIOD + 40.0);
+        run_mode(1'b0, 0, 3, 17.0);
+        run_mode(1'b1, 3, 3, HALF_PERIOD + 17.0);
+        run_mode(1'b0, 0, 1, 40.0);
+        run_mode(1'b0, 0, 2, HALF_PERIOD + 3.0);
         $display("reset_test samples=%0d unknowns=%0d", samples, unknowns);
         $finish;
     end

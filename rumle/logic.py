@@ -13,7 +13,7 @@ from . import table
 NETLIST = "build/flow/rumle_ctrl.v"
 KIT_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RTL = ["rtl/rumle_ctrl.sv"]
-BENCH = ["model/rumle_logic_bench.sv", "model/rumle_analog_model.sv"]
+BENCH = ["model/rumle_logic_bench.sv", "model/rumle_analog_model.sv", "model/rumle_ctrl_reference.sv"]
 RESET_BENCH = ["model/rumle_reset_bench.sv"]
 
 # Unit delays on the kit's flops keep the event order of a clock edge as in silicon.
@@ -52,6 +52,18 @@ def read_log(path, line_format):
     return read_summary(path.read_text(errors="replace"), line_format)
 
 
+def table_lines(tables):
+    """One line for each REP setting: the setting, its count of repeats and T(0) to T(count)."""
+    if sorted(tables) != sorted(table.REPEAT_COUNTS):
+        raise BenchError(f"tables for REP {sorted(tables)}, not {sorted(table.REPEAT_COUNTS)}")
+    lines = []
+    for setting, entries in sorted(tables.items()):
+        if table.REPEAT_COUNTS.get(setting) != len(entries) - 1:
+            raise BenchError(f"REP {setting} has {len(entries)} table entries")
+        lines.append(" ".join(str(value) for value in [setting, len(entries) - 1, *entries]))
+    return "\n".join(lines) + "\n"
+
+
 def run(command, log, cwd):
     """Runs a command with its output in log; a non-zero exit is an error."""
     with open(log, "w") as out:
@@ -80,15 +92,16 @@ def logic(root, folder, netlist):
         raise BenchError(f"missing: {', '.join(missing)}")
     models = kit_models()
 
-    table_file = folder / "logic_table.txt"
-    table_file.write_text(" ".join(str(entry) for entry in table.controller_table()) + "\n")
+    table_file = folder / "logic_tables.txt"
+    table_file.write_text(table_lines(table.controller_tables()))
 
-    # compile from the project in root, so that a patched copy is what runs
+    # compile from the project in root, so that a patched copy is what runs; the reference reads the
+    # table from rtl/ too
     compile_base = ["iverilog", "-g2012", "-I", root / "rtl"]
     programs = {
         "bench_rtl": compile_base + ["-o", folder / "bench_rtl.vvp"] + [root / name for name in BENCH + RTL],
-        "bench_gates": ["iverilog", "-g2012", *GATE_DEFINES, "-o", folder / "bench_gates.vvp",
-                        *[root / name for name in BENCH], *models, netlist],
+        "bench_gates": compile_base + [*GATE_DEFINES, "-o", folder / "bench_gates.vvp",
+                                       *[root / name for name in BENCH], *models, netlist],
         "reset_rtl": compile_base + ["-o", folder / "reset_rtl.vvp"] + [root / name for name in RESET_BENCH + RTL],
         "reset_gates": ["iverilog", "-g2012", *GATE_DEFINES, "-o", folder / "reset_gates.vvp",
                         *[root / name for name in RESET_BENCH], *models, netlist],
@@ -99,7 +112,7 @@ def logic(root, folder, netlist):
     checks, unknowns = {}, {}
     for design in ("rtl", "gates"):
         log = folder / f"bench_{design}.log"
-        run(["vvp", "-n", folder / f"bench_{design}.vvp", f"+table={table_file}"], log, folder)
+        run(["vvp", "-n", folder / f"bench_{design}.vvp", f"+tables={table_file}"], log, folder)
         checks[design] = read_log(log, BENCH_LINE)
         log = folder / f"reset_{design}.log"
         run(["vvp", "-n", folder / f"reset_{design}.vvp"], log, folder)

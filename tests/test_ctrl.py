@@ -28,20 +28,48 @@ def test_every_vector_ran(results):
     assert len(results) == sum(2 if vector[0] == "2" else 1 for vector in vectors)
 
 
-def test_output_sum_and_overflow(results):
-    entries = table.controller_table()
-    forced = [list(map(int, line[1:])) for line in results if line[0] == "forced"]
-    assert forced
-    for code, ones, *rest in forced:
-        errors, dout, ovr = rest[:5], rest[5], rest[6]
-        assert (dout, bool(ovr)) == behaviour.output_word(code, ones, errors, entries), (code, ones, errors)
+@pytest.fixture(scope="module")
+def forced(results):
+    """(REP, code, ones, error words, DOUT, OVR) of every forced conversion."""
+    lines = [list(map(int, line[1:])) for line in results if line[0] == "forced"]
+    return [(setting, code, ones, rest[:5], rest[5], rest[6]) for setting, code, ones, *rest in lines]
 
 
-def test_twelve_ones_raise_the_output(results):
+def test_every_setting_forced(forced):
+    assert {setting for setting, *_ in forced} == set(table.REPEAT_COUNTS)
+
+
+def test_output_sum_and_overflow(forced):
+    # each REP setting reads its own table
+    tables = table.controller_tables()
+    for setting, code, ones, errors, dout, ovr in forced:
+        expected = behaviour.output_word(code, ones, errors, tables[setting])
+        assert (dout, bool(ovr)) == expected, (setting, code, ones, errors)
+
+
+def test_no_repeats_adds_only_the_error_words(forced):
+    # with no repeats the estimate is zero: 681 has bits 9, 7 and 5 set
+    words = {code: (dout, ovr) for setting, code, ones, errors, dout, ovr in forced if setting == 1}
+    assert words[300] == (16 * 300 + 8, 0)
+    assert words[681] == (16 * 681 + 8 + 16 + 8 + 4, 0)
+    assert words[1] == (24, 0)
+    assert words[1023][1] == 1
+
+
+def test_twelve_ones_raise_the_output(forced):
     # the residue is DAC minus input: more ones than half means the input is above the DAC level
-    by_count = {int(line[2]): int(line[8]) for line in results if line[0] == "forced" and line[1] == "300"}
-    assert by_count[12] > by_count[8] > by_count[4]
+    by_count = {ones: dout for setting, code, ones, errors, dout, ovr in forced if setting == 0 and code == 300}
+    assert by_count[12] > by_count[9] > by_count[8] > by_count[4]
     assert by_count[8] == 16 * 300 + 8
+
+
+def test_counts_of_the_other_settings_move_the_output(forced):
+    # half of the repeats is the middle of each table; 8 and 48 repeats reach the same bound
+    by_count = {(setting, ones): dout for setting, code, ones, errors, dout, ovr in forced if code == 300}
+    assert by_count[(2, 4)] == by_count[(0, 8)] == 16 * 300 + 8
+    assert by_count[(3, 24)] == 16 * 300 + 8
+    assert by_count[(2, 8)] > by_count[(2, 4)] > by_count[(2, 0)]
+    assert by_count[(3, 47)] > by_count[(3, 24)] > by_count[(3, 0)]
 
 
 def test_noise_free_conversion_tracks_the_input(results):
@@ -56,6 +84,13 @@ def test_noise_free_conversion_tracks_the_input(results):
 def test_garbled_vectors_fail(tmp_path):
     bad = tmp_path / "bad.txt"
     bad.write_text("1 300 x\n")
+    code, _, _ = run_bench(tmp_path, bad)
+    assert code != 0
+
+
+def test_unknown_setting_fails(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 4 300 8 0 0 0 0 0\n")
     code, _, _ = run_bench(tmp_path, bad)
     assert code != 0
 

@@ -1,4 +1,4 @@
-// Controller testbench: forced decisions and counts, and a noise-free comparator on an ideal DAC in both modes.
+// Controller testbench: forced decisions and counts at every REP setting, and a noise-free comparator on an ideal DAC in both modes.
 `timescale 1ns / 1ps
 
 module ctrl_tb;
@@ -22,7 +22,7 @@ module ctrl_tb;
     always #78.125 clk = !clk;
 
     // VECTORS
-    integer file, status, kind, forced_code, forced_ones, e9, e8, e7, e6, e5, select, error_units, results;
+    integer file, status, kind, setting, forced_code, forced_ones, e9, e8, e7, e6, e5, select, error_units, results;
     real    vin, top_first;
     bit     forced, have_vector;
     string  path;
@@ -83,14 +83,28 @@ module ctrl_tb;
     end
 
     // COMPARATOR MODEL
+    // The decisions it gives are kept as the search code and the count of ones of the conversion.
+    integer decided, ones;
+    bit     decision;
+
+    always @(negedge sample) begin
+        decided = 0;
+        ones = 0;
+    end
+
     always @(negedge clk) begin
         if (dut.comparing) begin
             if (!forced)
-                q <= top_difference() > 0.0;
+                decision = top_difference() > 0.0;
             else if (dut.cycle < 16)
-                q <= forced_code[15 - dut.cycle];
+                decision = forced_code[15 - dut.cycle];
             else
-                q <= (dut.cycle - 15) <= forced_ones;
+                decision = (dut.cycle - 15) <= forced_ones;
+            if (dut.cycle < 16)
+                decided = 2 * decided + decision;
+            else
+                ones += decision;
+            q <= decision;
             if (dut.cycle == 16) top_first = top_difference();
         end
     end
@@ -105,12 +119,13 @@ module ctrl_tb;
         {e9, e8, e7, e6, e5} = '0;
         error_units = 0;
         select = 0;
+        setting = 0;
         forced = 1'b0;
         if (kind == 0) begin
             if ($fscanf(file, "%f", vin) != 1) $fatal(1, "garbled vector");
         end else if (kind == 1) begin
-            status = $fscanf(file, "%d %d %d %d %d %d %d", forced_code, forced_ones, e9, e8, e7, e6, e5);
-            if (status != 7) $fatal(1, "garbled vector");
+            status = $fscanf(file, "%d %d %d %d %d %d %d %d", setting, forced_code, forced_ones, e9, e8, e7, e6, e5);
+            if (status != 8 || setting < 0 || setting > 3) $fatal(1, "garbled vector");
             forced = 1'b1;
         end else if (kind == 2) begin
             if ($fscanf(file, "%d %f %d", select, vin, error_units) != 3) $fatal(1, "garbled vector");
@@ -121,12 +136,13 @@ module ctrl_tb;
         {err9, err8, err7, err6, err5} = {8'(e9), 8'(e8), 8'(e7), 8'(e6), 8'(e5)};
     endtask
 
-    // TEST_EN and CAP_SEL change only while the controller is held in reset.
+    // TEST_EN, CAP_SEL and REP change only while the controller is held in reset.
     task automatic set_mode();
-        if (test_en != (kind == 2) || cap_sel != 3'(select)) begin
+        if (test_en != (kind == 2) || cap_sel != 3'(select) || rep != 2'(setting)) begin
             rstn = 1'b0;
             test_en = kind == 2;
             cap_sel = 3'(select);
+            rep = 2'(setting);
             #400 rstn = 1'b1;
         end
     endtask
@@ -140,6 +156,7 @@ module ctrl_tb;
         next_vector();
         test_en = kind == 2;
         cap_sel = 3'(select);
+        rep = 2'(setting);
         #400 rstn = 1'b1;
     end
 
@@ -149,11 +166,12 @@ module ctrl_tb;
         if (drdy) begin
             if (kind == 2)
                 $display("test %0d %0.4f %0d %0d %0d %0d %0d %0d %0.6f", select, vin, error_units, tph, dout, ovr,
-                         dut.code[4:0], dut.count, top_first);
+                         decided, ones, top_first);
             else if (forced)
-                $display("forced %0d %0d %0d %0d %0d %0d %0d %0d %0d", forced_code, forced_ones, e9, e8, e7, e6, e5, dout, ovr);
+                $display("forced %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", setting, forced_code, forced_ones, e9, e8, e7, e6,
+                         e5, dout, ovr);
             else
-                $display("analog %0.4f %0d %0d %0d", vin, dout, ovr, dut.code);
+                $display("analog %0.4f %0d %0d %0d", vin, dout, ovr, decided);
             results += 1;
             if (kind != 2 || results == 2) begin
                 results = 0;

@@ -164,6 +164,46 @@ The controller goes through the stock flow on sky130hd with `make build` (script
 - **The power report read 249 uW from 107 annotated pins.** OpenSTA takes a VCD's activity per instance pin, so a dump of the top-level nets alone annotated only the ports, and the other 3446 pins kept the default activity. The activity testbench now dumps every level, and the flow bench fails unless every pin is annotated. The flow bench then reads 64 uW.
 - **The routed netlist lists its ports scalars first.** OpenROAD writes the scalar ports before the buses, so the power-down bench's positional instance would have tied outputs to ground. rumle/gates.py now takes the RTL's port order (`--ports`) and fails if it does not name the module's ports exactly.
 - **SAMPLE read unknown right after DRDY at gate level.** The kit's flops switch after a unit delay, and the activity testbench read SAMPLE in the same nanosecond. It is now read half a cycle later.
-- **No gating check on CLKC.** CLKC is made by a nand2b with CLK on its inverted input, which OpenSTA does not infer as a clock gate, so the timer does not check that `comparing` changes only while CLK is high. We read it by hand at the fast corner: CLK reaches the gate at most 0.20 ns after the pin's edge and `comparing` changes 0.63 ns after it at the earliest, so there is no short low pulse.
-- **The DAC lines have the least setup slack (0.22 ns at the slow corner).** The flow buffers every port with clkdlybuf4s15_1, which takes 1.2 ns of the 4 ns that the DAC settling budget leaves the controller, beside 1.0 ns of clock tree and 1.4 ns from clock to output of the flop.
+- **No gating check on CLKC in the ungated controller.** CLKC was made by a nand2b with CLK on its inverted input, which OpenSTA does not infer as a clock gate, so the timer did not check that `comparing` changed only while CLK was high, and it was read by hand. CLKC now comes from an integrated clock gate, whose enable the timer checks (Clock gating below).
+- **The DAC lines had the least setup slack (0.22 ns at the slow corner) with a 4 ns budget.** The flow buffers every port with clkdlybuf4s15_1, which took 1.2 ns of it, beside 1.0 ns of clock tree and 1.4 ns from clock to output of the flop. The budget is now 8 ns of the DAC's settling time, which the settling bench holds at slow_cold.
 - **The power figure has no glitch power.** The kit's models put the unit delay on the flops alone, so every combinational cell settles in zero time and the output sum's adders switch at most once per edge.
+
+## Clock gating
+
+Each register group of the controller takes its clock through an integrated clock gate, the kit's sky130_fd_sc_hd__dlclkp under synthesis and a latch with an AND gate in simulation. The cycle counter and the reset synchroniser are the only flops on the free-running clock. A gate is enabled in every cycle in which a flop of its group takes a new value.
+
+| group | flops | gate | enabled |
+|---|---|---|---|
+| cycle counter, reset synchroniser | 8 | none | every edge |
+| CONVERTING, COMPARING, last cycle, DRDY | 4 | dlclkp_1 | when any of the four changes |
+| AP, BN, side under test | 21 | dlclkp_2 | output edge, end of cycle 0 in test mode, swap, decision with Q = 1 |
+| AN, BP | 20 | dlclkp_2 | output edge, end of cycle 0 in test mode, swap, decision with Q = 0 |
+| count of ones | 6 | dlclkp_1 | repeat with Q = 1, output edge while the count is not zero |
+| DOUT, OVR, TPH | 16 | dlclkp_2 | output edge |
+
+CLKC is the inverted output of a dlclkp_1 on the inverted clock, enabled by COMPARING. Its latch is open while CLK is high, so CLKC falls with CLK in the comparison cycles only, and the timer checks COMPARING at the gate. The NAND that inverts it also takes RUN, so CLKC rises at once when PD is asserted.
+
+The code register is gone. Each decision leaves its step on the DAC lines, so the output sum reads the code back from them and takes the last repeat, or the tenth decision with no repeats, live at the output edge. The sum's operands are zero outside the last cycle, so its adders switch twice a conversion.
+
+The logic testbench runs the gated controller in lockstep with the ungated one (model/rumle_ctrl_reference.sv) at every REP setting, in both modes. Each count's plan has the model conversions against the ideal SAR, forced codes and counts with D = 0 and 1023, power-down in each of the 64 cycles after a result, and test mode with forced results at every count. REP takes another setting in every power-down before it is set for the release. Every output is compared with the reference 1 ns before each CLK edge and 5 ns after RSTN falls, and the first difference since the last lockstep check is printed with its edge, cycle and signal and fails that check. `signoff sim signoff/rumle.toml logic --corner tt` makes 25921 checks on the RTL and on the routed netlist with no failure and finds no unknown output bit after reset in either. The planted enable slip (ctrl_enable_slip) fails 180 checks and the sixteenth-repeat fault 2129, both on the RTL of a patched copy.
+
+The routed controller at tt (flow bench, one conversion's activity through the routed netlist, `signoff sim signoff/rumle.toml flow --corner tt`):
+
+| repeats | power (uW) |
+|---|---|
+| none | 23.29 |
+| 8 | 20.83 |
+| 16 | 18.27 |
+| 48 | 14.53 |
+
+The ungated controller read 64.2 uW at sixteen repeats. Of the 18.27 uW, the counter and the synchroniser take 2.71, the clock tree 1.64, the six gates with their gated nets 2.01, the DAC flops 2.37 and the other gated flops 0.91. The port buffers take 2.41, of which 0.86 is CLKC charging its 50 fF load 26 times a conversion, and the logic 6.22. The same run has no DRC or antenna violation, 2.410 and 0.335 ns of setup and hold slack at the slow library and 6.271 and 0.175 ns at the fast one.
+
+- **Slang refused keywords as names.** An instance named `cell` and generate blocks named `strong` and `weak` stopped the flow's elaboration. Icarus never saw them, because they sit under SYNTHESIS. They are now `gate`, `double_drive` and `single_drive`.
+- **CLKC stayed low in power-down (trial on a copy).** With the gate's output only inverted, PD asserted in a low phase of a comparison left the latch holding COMPARING, so CLKC stayed low until the next rising edge while the ungated CLKC rose at once. The logic testbench failed 212 checks. RUN now enters the NAND.
+- **A clkbuf_16 tree on every gated net.** The first gated controller drew 43.0 uW at tt (flow bench on its routed netlist, sixteen repeats). CTS had built a tree for CLK and one for each gate's output, with three delay buffers that matched the gates' latency and two dummy loads. Its 27 buffers, 25 of them clkbuf_16, took 18.9 uW. With clkbuf_1 and clkbuf_2 only, no latency buffers and no dummy loads it drew 27.3 uW.
+- **Timing-driven placement rebuffered about 80 nets.** Global placement read a worst slack of -112.9 ns, the arrival time of Q (CLKC's fall at 85.9 ns plus 27 ns), while STA of the same placement reads +4.85 ns. Its buf_4 rebuffering took 3.4 uW. The ungated flow had read the same slack and kept 67 such buffers. Timing-driven placement is off, and the core is filled to 50% (40% before), which shortens the clock wiring.
+- **Comparisons with the counter became adders.** The flow maps every `<`, `>=` and subtraction to half and full adders before ABC, so `cycle >= 5`, `cycle < 16` and the bit index `15 - cycle` kept about 1.4 uW of half adders switching every cycle. The decided bit is now a one-hot slot decoded by equality, the status flags set at one cycle and clear at the last, and decisions and repeats test `cycle[5:4]`.
+- **The count adder followed Q.** `ones + q` sat ahead of the zeroed operands, so it and its fanout switched at each comparison. The operands are now zeroed ahead of it. With this and the two fixes above the controller drew 22.4 uW.
+- **Q reached the next state of all 40 DAC flops.** Each comparison then switched logic in front of every DAC flop, though only the group that the decision steps is clocked. Q now reaches the DAC groups only through their gates' enables, which saved 1.2 uW (placement estimate).
+- **A tree on each gated net, then too much slew.** CTS put three clkbuf on each gated net. Built for CLK alone (`-clk_nets clk`), the tree leaves each gate to drive its group, which saved 0.8 uW (placement estimate), but a DAC group's 21 flops then gave 1.58 ns of slew at the slow library against the 1.5 ns limit. The DAC and output groups take dlclkp_2.
+- **The output sum was 17 bits wide throughout.** It is now as wide as its range, which saved 0.7 uW, and ABC's area script 0.4 uW more (placement estimates). With the last four fixes the routed controller drew 18.85 uW, and 18.27 uW once the DAC and output groups took dlclkp_2.

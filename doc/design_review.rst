@@ -342,7 +342,11 @@ R24 to R26 belong to the drawn DAC, which is not built yet.
        half. All 82 flip-flops took every CLK edge, and the adders of the
        output sum followed the code and the count through 26 of the 32 cycles,
        though DOUT reads them once.
-     - CONTROLLER_R23_FIX
+     - Each register group takes its clock through the kit's integrated
+       clock gate, and only the cycle counter and the reset synchroniser take
+       every edge. The code is read back from the DAC lines, and the output
+       sum's operands are held at zero outside the last cycle. CLKC comes
+       from a clock gate too. The routed controller draws 18.27 uW at tt.
      - Own row controller_power at tt (flow bench), with the figure at every
        repeat count printed beside it.
    * - R24
@@ -395,7 +399,7 @@ R24 to R26 belong to the drawn DAC, which is not built yet.
      - The row is 20 uW. The controller's output budget grows from 4 to 8 ns
        of the DAC's settling time.
      - controller_power and the four slacks (flow bench); dac_settling at
-       slow_cold with the steps 8 ns after the edge (settling bench, SETTLING_R28).
+       slow_cold with the steps 8 ns after the edge (settling bench, 4.3e-5 LSB).
    * - R29
      - minor
      - The mode rows hold only up to about 0.38 LSB of comparator noise. With
@@ -407,4 +411,4 @@ R24 to R26 belong to the drawn DAC, which is not built yet.
        worked.
      - Own rows model_sndr_none, model_sndr_8 and model_sndr_48 at every
        corner (model bench). With the noise forced to 0.40 LSB, the
-       noise_040 record of ``make records`` reads RECORD_NOISE_040.
+       noise_040 record of ``make records`` reads 55.86, 62.38, 64.32 and 66.11 dB with none, 8, 16 and 48 repeats, so the 48-repeat row is the first to go.

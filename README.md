@@ -1,6 +1,6 @@
 # RUMLE
 
-RUMLE is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 with the 1.8 V devices, for a 1.7 to 1.9 V supply and -40 to 125 C. It samples on the top plates of a split binary capacitor DAC, resolves ten bits with a StrongARM comparator, and then fires the comparator sixteen more times on the residue. The count of ones reads a maximum-likelihood residue estimate from a 17-entry table, following "Statistical estimator for simultaneous noise and mismatch suppression in SAR ADC" (Banerjee and Sanyal), section "Estimation of capacitor mismatch and noise". Stored capacitor errors are added back for each bit that is set. The first conversion after power-down release is valid, because every analog block is dynamic or switched.
+RUMLE is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 with the 1.8 V devices, for a 1.7 to 1.9 V supply and -40 to 125 C. It samples on the top plates of a split binary capacitor DAC, resolves ten bits with a StrongARM comparator, and then fires the comparator sixteen more times on the residue. The count of ones reads a maximum-likelihood residue estimate from a 17-entry table, following "Statistical estimator for simultaneous noise and mismatch suppression in SAR ADC" (Banerjee and Sanyal), section "Estimation of capacitor mismatch and noise". Stored capacitor errors are added back for each bit that is set. The first conversion after power-down release is valid, because every analog block is dynamic or switched. The REP pins set the repeats of a burst: none, 8, 16 (REP tied low, as specified) or 48, for 400, 266.7, 200 or 100 kS/s.
 
 ```
             VREF (1.2 V)                                       VDDA   VDDD
@@ -11,12 +11,12 @@ RUMLE is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 with the 1
                        |                          |        ^
  VINN --[bootstrap N]--+-- TOPN --[cdac N]<-- 20 half drivers
                                                            |
-              SAMPLE, CLKC, DAC control  <-----------------+   CLK PD TEST_EN CAP_SEL ERR9..ERR5
+              SAMPLE, CLKC, DAC control  <-----------------+   CLK PD TEST_EN CAP_SEL REP ERR9..ERR5
 ```
 
 ## Results
 
-The core (both switches and the comparator) is drawn by a script, passes DRC and LVS in `signoff/core.toml`, and every converter bench simulates its extraction. The DAC, SR latch and power cell are simulated from their schematics with junction areas, and the controller RTL is co-simulated in Icarus. The controller also goes through the stock OpenROAD flow on sky130hd, and its routed netlist is what the power-down bench simulates. A real-number model around the same RTL takes its parameters from block runs on the extracted core at each corner, calibrates 20 dies by the tester's procedure in test mode, and converts the sine. Every figure below is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the trip point, which is from `signoff run signoff/core.toml` in the same run (the "core run").
+The core (both switches and the comparator) is drawn by a script, passes DRC and LVS in `signoff/core.toml`, and every converter bench simulates its extraction. The DAC, SR latch and power cell are simulated from their schematics with junction areas, and the controller RTL is co-simulated in Icarus. The controller has a clock gate on each register group. It goes through the stock OpenROAD flow on sky130hd, and its routed netlist is what the power-down bench simulates. A real-number model around the same RTL takes its parameters from block runs on the extracted core at each corner, calibrates 20 dies by the tester's procedure in test mode, and converts the sine. Every figure below is from `signoff run signoff/rumle.toml` in a clean-clone CI run, except the trip point, which is from `signoff run signoff/core.toml` in the same run (the "core run").
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -33,19 +33,26 @@ The core (both switches and the comparator) is drawn by a script, passes DRC and
 | model: SNDR after calibration, median of 20 dies (dB) | 61 | 65.17 | 65.01 | 65.24 | model bench |
 | model: largest recovered error-word error over 20 dies (LSB) | 0.25 | 0.12 | 0.12 | 0.12 | model bench |
 | model without noise against the transistors, six DC inputs (LSB) | 1 | 0.021 | 0.058 | 0.058 | agree bench |
-| controller bench on the model, failed checks of 5238, RTL and routed netlist | 0 | 0 | | | logic bench |
+| controller bench on the model in lockstep with the ungated controller, failed checks of 25921, RTL and routed netlist | 0 | 0 | | | logic bench |
 | unknown output bits after reset, RTL and routed netlist | 0 | 0 | | | logic bench |
 | routed controller, DRC and antenna violations | 0 | 0 | | | flow bench |
-| routed controller, setup and hold slack at the slow library, 5% derate (ns) | 0 | 0.220, 0.648 | | | flow bench |
-| routed controller, setup and hold slack at the fast library, 5% derate (ns) | 0 | 2.672, 0.159 | | | flow bench |
+| routed controller, setup and hold slack at the slow library, 5% derate (ns) | 0 | 2.410, 0.335 | | | flow bench |
+| routed controller, setup and hold slack at the fast library, 5% derate (ns) | 0 | 6.271, 0.175 | | | flow bench |
+| routed controller power at tt, 16 repeats, one conversion's activity (uW, own row) | 20 | 18.27 | | | flow bench |
+| no repeats: six DC inputs, first conversion after release (LSB, own rows) | 3 | 0.47, 0.29 | | | convert_none bench |
+| 8 repeats: the same (LSB, own rows) | 3 | 0.76, 0.51 | | | convert_8 bench |
+| 48 repeats: the same (LSB, own rows) | 3 | 0.76, 0.51 | | | convert_48 bench |
+| analog power with none, 8 and 48 repeats (uW, own rows) | 15 | 7.19, 5.70, 3.79 | | | convert_none, convert_8, convert_48 benches |
+| model: SNDR with no repeats, median of 20 dies (dB, own row) | 55.5 | 56.78 | 57.03 | 56.92 | model bench |
+| model: SNDR with 8 repeats (dB, own row) | 61 | 62.45 | 62.37 | 62.40 | model bench |
+| model: SNDR with 48 repeats (dB, own row) | 67 | 68.16 | 68.33 | 68.18 | model bench |
 | trip point without mismatch (mV, own row) | -1 to 1 | -0.12 | -0.20 | -0.02 | offset bench, core run |
 | largest device voltage, switches (V, own row, open) | 1.95 | 1.99 | 1.94 | 2.04 | sampler bench |
 | largest device voltage, comparator (V, own row, open) | 1.95 | 1.91 | 1.82 | 2.01 | comparator bench |
-| controller power at tt, one conversion's activity (uW, own figure) | | 64.2 | | | flow bench |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C). The logic and flow rows have no analog corner and are printed under tt. Each bench also runs alone with `signoff sim signoff/rumle.toml BENCH --corner CORNER`.
 
-With the analog power and the model's SNDR at tt, the Walden figure of merit is 16.6 fJ/step and the Schreier figure 168.2 dB. With the controller's power added (69.1 uW in all) they are 233 fJ/step and 156.8 dB. The full list of rows, with what is still open, is in `signoff/pending`, and the datasheet (`doc/datasheet.md`) has every row and own figure at each corner with its run, the pins, formats and timing, and the crossings.
+With the analog power and the model's SNDR at tt, the Walden figure of merit is 16.6 fJ/step and the Schreier figure 168.2 dB. With the gated controller's power added (23.2 uW in all) they are 78.3 fJ/step and 161.5 dB, where the ungated controller gave 233 fJ/step and 156.8 dB. The datasheet gives the same figures at every repeat count. The full list of rows, with what is still open, is in `signoff/pending`, and the datasheet (`doc/datasheet.md`) has every row and own figure at each corner with its run, the pins, formats and timing, and the crossings.
 
 ![sine](doc/sine.png)
 

@@ -28,7 +28,7 @@ The core (both switches and the comparator) is drawn by a script, passes DRC and
 | sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.69 | 0.83 | 0.85 | sine bench |
 | comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.331 | 0.314 | 0.322 | comparator bench |
 | the same, own window of the estimator budget (open) | 0.33 to 0.50 | 0.331 | 0.314 | 0.322 | comparator bench |
-| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.0004 | 0.0003 | 0.043 | powerdown bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.0003 | 0.0002 | 0.043 | powerdown bench |
 | analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 4.93 | | | sine bench |
 | model: SNDR after calibration, median of 20 dies (dB) | 61 | 65.17 | 65.01 | 65.24 | model bench |
 | model: largest recovered error-word error over 20 dies (LSB) | 0.25 | 0.12 | 0.12 | 0.12 | model bench |
@@ -70,7 +70,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 - `make linearity` runs the model's code-density test of one calibrated die.
 - `make plots PLOT_RUNS=build/signoff/rumle/spec` redraws the pictures in `doc/` from a signoff run, the linearity run and the crossings.
 
-Two whole runs of `.ci/run` on 8 cores, each from a clean clone with an empty HOME, took 25.5 and 27.2 minutes, against an aim of 30. In the first, the stock flow took 3 minutes, the rows of `signoff/rumle.toml` 17 and its planted faults 5. On 2 cores it will take about three times as long.
+A whole run of `.ci/run` on 8 cores, from a clean clone with an empty HOME, took 31.6 minutes, over the specification's aim of 30. The rows of `signoff/rumle.toml` took 21.5 minutes of it and its planted faults 6, beside the core's configuration. On 2 cores it will take about three times as long.
 
 ## Tools
 

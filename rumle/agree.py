@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, behaviour, decks, model, table, waves
+from . import CLOCK_PERIOD, LSB, behaviour, decks, model, table, waves
 
 DECK = "bench/agree.sp"
 RESET_DECK = "bench/agree_reset.sp"
@@ -23,7 +23,6 @@ MARGIN_LSB = 0.2
 # (TEST_EN, CAP_SEL) of each conversion, in the deck's order
 SEQUENCE = [(0, 0)] * 6 + [(1, 0)] * 2 + [(1, 4)] * 2
 
-TCLK = 156.25e-9
 RELEASE_CYCLES = 6.4         # first release
 FIRST_DECISION = 6
 FIRST_SEARCH = 11
@@ -197,7 +196,7 @@ def read_conversions(columns, alpha, estimates, sequence=SEQUENCE):
         code = sum(decision(cycle) << (FIRST_REPEAT - 1 - cycle) for cycle in range(first_bit, FIRST_REPEAT))
         ones = sum(decision(cycle) for cycle in range(FIRST_REPEAT, CYCLES))
 
-        window = (time >= opening - 3 * TCLK) & (time <= result)
+        window = (time >= opening - 3 * CLOCK_PERIOD) & (time <= result)
         if np.ptp(differential[window]) > STILL_V:
             raise ValueError(f"conversion {number}: the input moves between the end of tracking and the result")
         conversion = Conversion(test_en, cap_sel, int(level("v(tph)", result + 50e-9)), code, ones,
@@ -253,12 +252,12 @@ def fill_deck(template, values, header, netlist, root, folder):
 def reset_lag(folder, header, netlist):
     """Cycles from the first release to the edge that starts the first conversion: RSTN, then two flip-flops."""
     deck = folder / "reset.sp"
-    deck.write_text(decks.fill(decks.ROOT / RESET_DECK, header, netlist, {"trel": f"{RELEASE_CYCLES * TCLK:.6g}"}))
+    deck.write_text(decks.fill(decks.ROOT / RESET_DECK, header, netlist, {"trel": f"{RELEASE_CYCLES * CLOCK_PERIOD:.6g}"}))
     text = decks.simulate(deck, folder / "reset.log")
     match = re.search(r"(?m)^trstn\s*=\s*(\S+)", text)
     if not match:
         raise SimulationError(f"RSTN never rose; see {folder / 'reset.log'}")
-    lag = math.floor(float(match[1]) / TCLK) + 2 - RELEASE_CYCLES
+    lag = math.floor(float(match[1]) / CLOCK_PERIOD) + 2 - RELEASE_CYCLES
     if not 2 <= lag <= 12:
         raise SimulationError(f"the first conversion would start {lag:.1f} cycles after release, outside the deck's sequence")
     return round(lag, 3)

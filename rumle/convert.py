@@ -7,20 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, fit, waves
+from . import CLOCK_PERIOD, LSB, fit, waves
+from .table import COUNTS, conversion_cycles
 
 CONVERSIONS = 6
 DECISIONS = 10
-CLOCK_PERIOD = 156.25e-9
-REPEAT_COUNTS = (0, 8, 16, 48)
 TOP_PLATES = ["v(clkc)", "v(xadc.topp)", "v(xadc.topn)", "v(srcp)", "v(srcn)", "v(sample)", "v(drdy)"]
 SUPPLIES = ["v(drdy)", "v(vdda)", "v(vref)", "vdda#branch", "vref#branch"]
-
-
-def conversion_cycles(repeats):
-    if repeats not in REPEAT_COUNTS:
-        raise ValueError(f"{repeats} repeats is not a count of the REP pins")
-    return 16 + repeats
 
 
 def checked_lengths(ends, repeats):
@@ -181,7 +174,7 @@ def analog_power(columns, repeats=16, quiet=3.25):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--repeats", type=int, default=16, choices=REPEAT_COUNTS)
+    parser.add_argument("--repeats", type=int, default=16, choices=COUNTS)
     parser.add_argument("--still", action="store_true", help="the inputs must not move in any conversion")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])

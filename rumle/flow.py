@@ -225,8 +225,9 @@ def main():
     print(f"controller_switching_uw = {switching * 1e6:.3f}")
     print(f"controller_leakage_uw = {leakage * 1e6:.5f}")
     print(f"controller_power_uw = {total * 1e6:.3f}")
-    for setting, name in ((1, "none"), (2, "8"), (3, "48")):
-        print(f"controller_power_{name}_uw = {powers[setting][3] * 1e6:.3f}")
+    for setting, repeats in table.REPEAT_COUNTS.items():
+        if repeats != table.REPEATS:
+            print(f"controller_power_{repeats or 'none'}_uw = {powers[setting][3] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -12,25 +12,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, SINE_FREQUENCY, comparator, decks, fit, spectrum, table, tester, waves
+from . import CLOCK_PERIOD, LSB, SINE_FREQUENCY, comparator, decks, fit, spectrum, table, tester, waves
 from .noise import read_figure
 
 ROOT = Path(__file__).parents[1]
 PROGRAM = ROOT / "build" / "model" / "rumle_model.vvp"
 SOURCES = [ROOT / "model" / "rumle_analog_model.sv", ROOT / "model" / "rumle_model.sv", ROOT / "rtl" / "rumle_ctrl.sv"]
 
-CLOCK = 156.25e-9
 KELVIN = 273.15
 
-# Repeat counts of the sine records
-COUNTS = (0, 8, 16, 48)
-
-
-def sample_rate(repeats=tester.REPEATS):
-    """Conversions a second at a repeat count: each conversion takes 16 + R cycles."""
-    if repeats not in table.REPEAT_COUNTS.values():
-        raise ValueError(f"{repeats} repeats is not a REP setting")
-    return 1 / ((16 + repeats) * CLOCK)
+def sample_rate(repeats=table.REPEATS):
+    """Conversions a second at a repeat count."""
+    return 1 / (table.conversion_cycles(repeats) * CLOCK_PERIOD)
 
 
 SAMPLE_RATE = sample_rate()
@@ -232,7 +225,7 @@ BLOCKS = {
     "hold": "bench/model_hold.sp",
 }
 
-SAMPLING_READ = CLOCK                   # after each opening
+SAMPLING_READ = CLOCK_PERIOD            # after each opening
 SAMPLING_OPENINGS = 16
 
 
@@ -357,8 +350,8 @@ def corner_parameters(folder, noise=True):
 class Options:
     test_input_lsb: float = None        # test pairs at this input, without centring
     conversions: int = CONVERSIONS      # of each sixteen-repeat record
-    counts: tuple = (tester.REPEATS,)   # repeat counts of the sine records
-    calibration_repeats: int = tester.REPEATS
+    counts: tuple = (table.REPEATS,)   # repeat counts of the sine records
+    calibration_repeats: int = table.REPEATS
     short_conversions: int = CONVERSIONS  # of the record at any other count
 
 
@@ -377,7 +370,7 @@ class DieResult:
 
     @property
     def sndr_db(self):
-        return self.sndr.get(tester.REPEATS, math.nan)
+        return self.sndr.get(table.REPEATS, math.nan)
 
     @property
     def error_lsb(self):
@@ -388,7 +381,7 @@ def start_phase(seed):
     return float(np.random.default_rng([seed, 93750]).uniform(0, 2 * np.pi))
 
 
-def sine_record(records, count, repeats=tester.REPEATS):
+def sine_record(records, count, repeats=table.REPEATS):
     if len(records) != count or any(record.test_en for record in records):
         raise SimulationError(f"{len(records)} conversions of the sine, not {count} in normal mode")
     if any(record.ones > repeats for record in records):
@@ -461,7 +454,7 @@ def convert_sine(parameters, seed, folder, words, repeats, options):
     phase = start_phase(seed)
     errors = " ".join(str(word) for word in words)
     lines = [f"repeats {repeats}", "mode 0 0", f"errors {errors}"]
-    if repeats == tester.REPEATS:
+    if repeats == table.REPEATS:
         count = options.conversions
         prime_frequency, _ = spectrum.coherent_frequency(SINE_FREQUENCY, SAMPLE_RATE, count)
         records = [(SINE_FREQUENCY, SINE_FREQUENCY), (prime_frequency, prime_frequency)]
@@ -476,14 +469,18 @@ def convert_sine(parameters, seed, folder, words, repeats, options):
             for index, (_, alias) in enumerate(records)]
 
 
+def keep_sine(result, repeats, figures):
+    """Stores the SNDR figures of one count's sine run in the die's result."""
+    result.sndr[repeats] = figures[0]
+    if repeats == table.REPEATS:
+        result.sndr_prime_db = figures[1]
+
+
 def convert_die(parameters, seed, folder, options):
     """The tester's procedure on the die of `seed`, then the sine at each of the options' counts with the solved words."""
     result = calibrate(parameters, seed, folder, options)
     for repeats in options.counts:
-        figures = convert_sine(parameters, seed, folder, result.words, repeats, options)
-        result.sndr[repeats] = figures[0]
-        if repeats == tester.REPEATS:
-            result.sndr_prime_db = figures[1]
+        keep_sine(result, repeats, convert_sine(parameters, seed, folder, result.words, repeats, options))
     return result
 
 
@@ -499,7 +496,7 @@ def sine_job(arguments):
 
 def count_list(text):
     counts = tuple(int(value) for value in text.split(","))
-    if len(set(counts)) != len(counts) or not set(counts) <= set(SINE_RUNS):
+    if len(set(counts)) != len(counts) or not set(counts) <= set(table.COUNTS):
         raise argparse.ArgumentTypeError(f"{text!r} is not a list of distinct counts from 0, 8, 16 and 48")
     return counts
 
@@ -518,8 +515,8 @@ def main(argv=None):
     parser.add_argument("--conversions", type=int, default=CONVERSIONS, help="conversions of each sixteen-repeat record")
     parser.add_argument("--short-conversions", type=int, default=CONVERSIONS,
                         help="conversions of the record at any other count")
-    parser.add_argument("--counts", type=count_list, default=COUNTS, help="repeat counts of the sine, for example 0,8,16,48")
-    parser.add_argument("--calibration-repeats", type=int, default=tester.REPEATS, choices=sorted(SINE_RUNS),
+    parser.add_argument("--counts", type=count_list, default=table.COUNTS, help="repeat counts of the sine, for example 0,8,16,48")
+    parser.add_argument("--calibration-repeats", type=int, default=table.REPEATS, choices=table.COUNTS,
                         help="repeat count of the tester's procedure")
     args = parser.parse_args(argv)
     if args.seeds < 1 or args.jobs < 1 or min(args.conversions, args.short_conversions) < 64:
@@ -552,22 +549,19 @@ def main(argv=None):
             sines = [(parameters, result.seed, die_folder(result.seed), result.words, repeats, options)
                      for repeats in sorted(args.counts, reverse=True) for result in results]
             for (_, seed, _, _, repeats, _), figures_of_run in zip(sines, pool.map(sine_job, sines)):
-                result = results[seed - 1]
-                result.sndr[repeats] = figures_of_run[0]
-                if repeats == tester.REPEATS:
-                    result.sndr_prime_db = figures_of_run[1]
+                keep_sine(results[seed - 1], repeats, figures_of_run)
     except (SimulationError, ValueError) as error:
         print(f"model run failed: {error}", file=sys.stderr)
         return 1
 
-    others = [repeats for repeats in sorted(args.counts) if repeats != tester.REPEATS]
+    others = [repeats for repeats in sorted(args.counts) if repeats != table.REPEATS]
     for result in results:
         truth = " ".join(f"{value:+.3f}" for value in result.true_lsb)
         words = " ".join(f"{word / tester.STEPS_PER_LSB:+.3f}" for word in result.words)
         state = f"saturated ({result.saturated})" if result.saturated else f"{result.accepted} pairs, {result.rejected} rejected"
         modes = "".join(f"{f'{repeats} repeats' if repeats else 'none'} {result.sndr[repeats]:.2f} dB, " for repeats in others)
         sixteen = (f"SNDR {result.sndr_db:.2f} dB, prime {result.sndr_prime_db:.2f} dB"
-                   if tester.REPEATS in args.counts else "")
+                   if table.REPEATS in args.counts else "")
         print(f"* seed {result.seed:2d}: offset {result.offset_lsb:+6.2f} LSB, centred on {result.centring_lsb:+6.2f}, "
               f"words {words} against {truth} LSB, worst {result.error_lsb:.3f}, {state}, {modes}{sixteen}".rstrip(", "))
 
@@ -577,11 +571,11 @@ def main(argv=None):
         "cal_rejected": sum(result.rejected for result in results),
         "cal_repeats": args.calibration_repeats,
     }
-    for repeats in sorted(args.counts, key=lambda count: (count != tester.REPEATS, count)):
+    for repeats in sorted(args.counts, key=lambda count: (count != table.REPEATS, count)):
         values = [result.sndr[repeats] for result in results]
         summary[figure_name(repeats)] = statistics.median(values)
         summary[figure_name(repeats, "min_db")] = min(values)
-        if repeats == tester.REPEATS:
+        if repeats == table.REPEATS:
             summary["sndr_prime_db"] = statistics.median(result.sndr_prime_db for result in results)
     summary |= {
         "noise_lsb": figures["noise_lsb"],

@@ -4,14 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from rumle import LSB, SINE_FREQUENCY, stress
+from rumle import CLOCK_PERIOD, LSB, SINE_FREQUENCY, stress
 from rumle.fit import fit_sine
 from rumle.waves import read_table
 
-CLOCK = 156.25e-9
-PERIOD = 32 * CLOCK
-OPENING = 6 * CLOCK
-READ_DELAY = CLOCK  # read one cycle after the switch opens
+PERIOD = 32 * CLOCK_PERIOD
+OPENING = 6 * CLOCK_PERIOD
+READ_DELAY = CLOCK_PERIOD    # read one cycle after the switch opens
 SAMPLES = 32
 AMPLITUDE = 1.0  # differential peak, volts
 

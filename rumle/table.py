@@ -12,6 +12,18 @@ STEPS_PER_LSB = 16
 
 # REP pin setting to repeats per conversion; REP = 0 is the specification's sixteen
 REPEAT_COUNTS = {0: 16, 1: 0, 2: 8, 3: 48}
+COUNTS = tuple(sorted(REPEAT_COUNTS.values()))
+
+
+def checked_repeats(repeats):
+    if isinstance(repeats, bool) or repeats not in COUNTS:
+        raise ValueError(f"{repeats!r} repeats is not a REP setting")
+    return int(repeats)
+
+
+def conversion_cycles(repeats):
+    """Clock cycles of a conversion: six of sampling, ten decisions and the repeats."""
+    return 16 + checked_repeats(repeats)
 
 # Nominal comparator noise at the comparator (comparator bench on the extracted core at the typical
 # corner, 0.331 LSB) and the top-plate attenuation, which turns it into code LSB.

@@ -18,7 +18,6 @@ DITHER_SPAN_LSB = 4.0
 WORD_BITS = 14
 STEPS_PER_LSB = 16
 ERROR_WORD = (-128, 127)       # signed 8-bit, 1/16 LSB
-REPEATS = 16                   # the specification's count, REP = 0
 SEARCH_CODES = 32
 
 
@@ -76,24 +75,18 @@ def dither(pairs=PAIRS, span=DITHER_SPAN_LSB):
     return [span * ((index + 0.5) / pairs - 0.5) for index in range(pairs)]
 
 
-def check_repeats(repeats):
-    if isinstance(repeats, bool) or repeats not in table.REPEAT_COUNTS.values():
-        raise ValueError(f"{repeats!r} repeats is not a REP setting")
-    return int(repeats)
-
-
-def plan(offset_lsb, pairs=PAIRS, repeats=REPEATS):
+def plan(offset_lsb, pairs=PAIRS, repeats=table.REPEATS):
     """The pairs at a repeat count, the input centred on minus the offset."""
     if not math.isfinite(offset_lsb):
         raise ValueError(f"offset {offset_lsb} is not finite")
-    return Plan(check_repeats(repeats),
+    return Plan(table.checked_repeats(repeats),
                 [(cap_sel, -offset_lsb + step) for cap_sel in range(CAPACITORS) for step in dither(pairs)])
 
 
 @functools.cache
 def possible_results(repeats):
     """Every DOUT that a test conversion can give at a repeat count: 16 s - 248 - T(n), two's complement."""
-    entries = table.controller_table(check_repeats(repeats))
+    entries = table.controller_table(table.checked_repeats(repeats))
     return frozenset((16 * search - 248 - entry) % (1 << WORD_BITS) for search in range(SEARCH_CODES) for entry in entries)
 
 
@@ -129,7 +122,7 @@ def halving(pair_means):
     return errors
 
 
-def solve(results, repeats=REPEATS):
+def solve(results, repeats=table.REPEATS):
     """Error words from test conversions (cap_sel, tph, dout, ovr) at a repeat count, taken in pairs in the order converted.
 
     A pair is a P-side test (TPH 0) followed by an N-side test (TPH 1) of the same capacitor. A pair
@@ -201,7 +194,7 @@ def read_log(path):
         if repeats is None:
             if fields[0] != "repeats" or len(values) != 1:
                 raise ValueError(f"{path}:{number}: the log must first name its count, 'repeats R'")
-            repeats = check_repeats(values[0])
+            repeats = table.checked_repeats(values[0])
         elif fields[0] == "normal" and len(values) == 2 and values[1] in (0, 1):
             normal.append(values[0])
         elif fields[0] == "test" and len(values) == 4 and values[1] in (0, 1) and values[3] in (0, 1):

@@ -4,11 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumle import LSB, agree, decks, waves
+from rumle import CLOCK_PERIOD, LSB, agree, decks, waves
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
-TCLK = agree.TCLK
 ALPHA = 0.98
 ESTIMATES = [13, 8, 6, 5, 4, 3, 2, 1, 0, -1, -2, -3, -4, -5, -6, -8, -13]
 
@@ -56,16 +55,16 @@ def model_records(conversions, alpha=ALPHA):
 # WAVEFORMS
 
 def clock(time):
-    phase = np.mod(time, TCLK)
+    phase = np.mod(time, CLOCK_PERIOD)
     rise = np.clip(phase / 0.2e-9, 0, 1)
-    fall = np.clip((phase - TCLK / 2) / 0.2e-9, 0, 1)
+    fall = np.clip((phase - CLOCK_PERIOD / 2) / 0.2e-9, 0, 1)
     return VDD * (rise - fall)
 
 
 def write_waves(path, conversions, alpha=ALPHA, kick_lsb=0.6, drop=None, swap_decision=None):
     """The agree deck's waveforms on a 5 ns grid: decisions on Q from each falling edge, the residue on the
     top plates in the high phases of the repeats, and a kick in every low phase, where it must not be read."""
-    time = np.arange(0, (STARTS[-1] + 34) * TCLK, 5e-9)
+    time = np.arange(0, (STARTS[-1] + 34) * CLOCK_PERIOD, 5e-9)
     sample = np.full_like(time, VDD)
     drdy = np.zeros_like(time)
     tph = np.zeros_like(time)
@@ -74,25 +73,25 @@ def write_waves(path, conversions, alpha=ALPHA, kick_lsb=0.6, drop=None, swap_de
     differential = np.zeros_like(time)
     events = []
     for number, (start, one) in enumerate(zip(STARTS, conversions)):
-        begin = start * TCLK
-        sample[(time >= begin + 6 * TCLK + 0.5e-9) & (time < begin + 32 * TCLK + 0.5e-9)] = 0
-        differential[time >= begin + 2 * TCLK] = one.input_lsb * LSB
+        begin = start * CLOCK_PERIOD
+        sample[(time >= begin + 6 * CLOCK_PERIOD + 0.5e-9) & (time < begin + 32 * CLOCK_PERIOD + 0.5e-9)] = 0
+        differential[time >= begin + 2 * CLOCK_PERIOD] = one.input_lsb * LSB
         first = agree.FIRST_SEARCH if one.test_en else agree.FIRST_DECISION
         for cycle in range(first, agree.FIRST_REPEAT):
             decision = one.code >> (agree.FIRST_REPEAT - 1 - cycle) & 1
             if (number, cycle) == swap_decision:
                 decision ^= 1
-            events.append((begin + (cycle + 0.5) * TCLK + 15e-9, decision))
+            events.append((begin + (cycle + 0.5) * CLOCK_PERIOD + 15e-9, decision))
         for repeat in range(16):
             cycle = agree.FIRST_REPEAT + repeat
-            events.append((begin + (cycle + 0.5) * TCLK + 15e-9, int(repeat < one.ones)))
+            events.append((begin + (cycle + 0.5) * CLOCK_PERIOD + 15e-9, int(repeat < one.ones)))
             residue = one.first + (one.last - one.first) * repeat / 15
-            high = (time >= begin + cycle * TCLK) & (time < begin + (cycle + 0.5) * TCLK)
-            low = (time >= begin + (cycle + 0.5) * TCLK) & (time < begin + (cycle + 1) * TCLK)
+            high = (time >= begin + cycle * CLOCK_PERIOD) & (time < begin + (cycle + 0.5) * CLOCK_PERIOD)
+            low = (time >= begin + (cycle + 0.5) * CLOCK_PERIOD) & (time < begin + (cycle + 1) * CLOCK_PERIOD)
             top[high] = residue * alpha * LSB
             top[low] = (residue + kick_lsb) * alpha * LSB
-        ready = (time >= begin + 32 * TCLK + 0.5e-9)
-        drdy[ready & (time < begin + 33 * TCLK + 0.5e-9)] = VDD
+        ready = (time >= begin + 32 * CLOCK_PERIOD + 0.5e-9)
+        drdy[ready & (time < begin + 33 * CLOCK_PERIOD + 0.5e-9)] = VDD
         word = agree.expected_word(one, ESTIMATES)
         for bit in range(14):
             bits[bit, ready] = VDD * (word >> bit & 1)
@@ -184,7 +183,7 @@ def test_short_run_fails(tmp_path):
 def test_moving_input_fails(tmp_path):
     path = write_waves(tmp_path / "w.txt", records())
     columns = waves.read_table(path)
-    hold = (columns["time"] > (STARTS[3] + 20) * TCLK) & (columns["time"] < (STARTS[3] + 21) * TCLK)
+    hold = (columns["time"] > (STARTS[3] + 20) * CLOCK_PERIOD) & (columns["time"] < (STARTS[3] + 21) * CLOCK_PERIOD)
     columns["v(srcp)"][hold] += 1e-3
     with pytest.raises(ValueError, match="input moves"):
         agree.read_conversions(columns, ALPHA, ESTIMATES)

@@ -180,8 +180,8 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_unknown_count_fails():
-    with pytest.raises(ValueError, match="12 repeats"):
-        convert.conversion_cycles(12)
+    with pytest.raises(SystemExit):
+        convert.main(["--repeats", "12"])
 
 
 def test_input_moving_in_a_conversion_fails_when_still(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumle import LSB, model, tester
+from rumle import CLOCK_PERIOD, LSB, model, tester
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = [2.0 ** (index + 1) for index in range(9)] + [2.0]   # C0 to C8 and the dummy, units
@@ -79,8 +79,8 @@ def test_open_switch_couples_the_input(program, nominal, tmp_path):
     records = model.simulate(coupled, [f"sine 400 {frequency} {phase} 6"], tmp_path, 1, program=program).records
     share = coupled["c_feed_f"] / (1024 * coupled["c_unit_f"] + coupled["c_top_f"])
     for index, record in enumerate(records):
-        first = index * 5e-6 + 10.5 * model.CLOCK
-        last = first + 15 * model.CLOCK
+        first = index * 5e-6 + 10.5 * CLOCK_PERIOD
+        last = first + 15 * CLOCK_PERIOD
         moved = amplitude * (math.sin(2 * math.pi * frequency * last + phase) - math.sin(2 * math.pi * frequency * first + phase))
         assert record.vin_lsb == pytest.approx(400 * math.sin(2 * math.pi * frequency * index * 5e-6 + phase), abs=1e-3)
         assert record.top_last_v - record.top_first_v == pytest.approx(share * moved, rel=0.01, abs=1e-9)
@@ -183,7 +183,7 @@ def test_conversion_takes_sixteen_cycles_and_the_repeats(program, nominal, tmp_p
     # the openings of a 93.75 kHz sine fall (16 + R) cycles apart, and noise-free repeats all agree
     lines = [f"repeats {repeats}", "sine 400 93750 0.7 6"]
     records = model.simulate(nominal, lines, tmp_path, 1, program=program).records
-    period = (16 + repeats) * model.CLOCK
+    period = (16 + repeats) * CLOCK_PERIOD
     assert 1 / period == pytest.approx(model.sample_rate(repeats))
     for index, record in enumerate(records):
         assert record.vin_lsb == pytest.approx(400 * math.sin(2 * math.pi * 93750 * index * period + 0.7), abs=1e-3)

@@ -85,3 +85,10 @@ def test_verilog_rejects_a_table_of_another_length():
         table.verilog(tables, 0.34, 0.8)
     with pytest.raises(ValueError):
         table.verilog({4: [0]}, 0.34, 0.8)
+
+
+def test_conversion_cycles():
+    assert [table.conversion_cycles(repeats) for repeats in table.COUNTS] == [16, 24, 32, 64]
+    for wrong in (12, True, -16):
+        with pytest.raises(ValueError, match="not a REP setting"):
+            table.conversion_cycles(wrong)

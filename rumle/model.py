@@ -220,7 +220,6 @@ def run(parameters, stimulus_lines, folder, seed):
 # BLOCK RUNS
 
 BLOCKS = {
-    "noise": "bench/model_noise.sp",
     "sampling": "bench/model_sampling.sp",
     "hold": "bench/model_hold.sp",
 }
@@ -301,16 +300,21 @@ def measure_blocks(folder, noise=True, jobs=JOBS):
     """Block runs at the corner in `folder`: the model's parameters and the block figures behind them."""
     settings = environment()
     folder = Path(folder)
-    names = ["sampling", "hold"] + (["noise"] if noise else [])
-    block_decks = [write_deck(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]) for name in names]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(block_decks)))) as pool:
-        list(pool.map(decks.simulate, block_decks))
+    block_decks = [write_deck(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]) for name in BLOCKS]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(block_decks) + noise))) as pool:
+        runs = [pool.submit(decks.simulate, deck) for deck in block_decks]
+        if noise:
+            (folder / "noise").mkdir(parents=True, exist_ok=True)
+            cells = comparator.cells_file(folder / "noise", settings["SIGNOFF_NETLIST"])
+            estimate = pool.submit(comparator.noise_figures, folder / "noise", settings["SIGNOFF_HEADER"], cells)
+        for run in runs:
+            run.result()
 
     figures = hold_figures(folder / "hold" / "hold.txt") | sampling_figures(folder / "sampling" / "sampling_held.txt")
     if noise:
-        measured = comparator.figures_from(folder / "noise" / "noise_window.txt", folder / "noise" / "noise_spectra.txt")
+        measured, _notes = estimate.result()
         figures["noise_lsb"] = measured["noise_lsb"]
-        figures["window_ns"] = read_figure(folder / "noise" / "noise_window.txt", "window_s") * 1e9
+        figures["read_ns"] = measured["read_ns"]
 
     return block_parameters(figures, settings), figures
 
@@ -587,8 +591,8 @@ def main(argv=None):
         "a3": parameters["a3"],
         "sampling_fit_lsb": figures["sampling_fit_lsb"],
     }
-    if "window_ns" in figures:
-        summary["window_ns"] = figures["window_ns"]
+    if "read_ns" in figures:
+        summary["read_ns"] = figures["read_ns"]
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
     return 0

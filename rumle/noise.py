@@ -1,109 +1,24 @@
-"""Input-referred noise of a clocked comparator from small-signal noise spectra."""
+"""Input-referred noise of a clocked comparator from its impulse sensitivity and .noise densities."""
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-
-def window_density(freq, density, t_int):
-    """White density in V^2/Hz that gives the same variance as `density` behind a boxcar integrator of t_int.
-
-    `density` is the one-sided input-referred noise in V/sqrt(Hz) at the frequencies `freq`.
-    """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape:
-        raise ValueError("frequency and density must be one-dimensional and of equal length")
-    if freq.size < 2:
-        raise ValueError("a spectrum needs at least two points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise ValueError("spectrum holds a non-finite value")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise ValueError("frequencies must be positive and rising")
-    if np.any(density < 0):
-        raise ValueError("noise density is negative")
-    if not (math.isfinite(t_int) and t_int > 0):
-        raise ValueError(f"integration time must be positive, got {t_int}")
-
-    # |H(f)|^2 of a boxcar of length t_int, normalised to 1 at DC
-    weight = np.sinc(freq * t_int) ** 2
-    variance = np.trapezoid(density**2 * weight, freq)
-
-    # a white density S behind this window gives S / (2 t_int)
-    return float(variance * 2.0 * t_int)
+# Nodes whose differential sensitivity the charge runs measure, as (node, pair, sign): a charge on DN
+# moves the latch as much as the opposite charge on DP.
+SENSITIVE = {"dp": ("d", 1.0), "dn": ("d", -1.0), "lp": ("l", 1.0), "ln": ("l", -1.0)}
 
 
-def integrated_sigma(t_int, densities):
-    """Input-referred rms noise in V over an integration whose density changes with its bias.
-
-    `densities` are white-equivalent densities in V^2/Hz at the middle of equal slices of t_int.
-    The slices add in information, 1 / sigma^2 = sum of 2 dt / S, which is the integrator's
-    answer for a transconductance that varies during the window.
-    """
-    densities = np.asarray(densities, dtype=float)
-    if densities.ndim != 1 or densities.size == 0:
-        raise ValueError("need at least one slice")
-    if not np.all(np.isfinite(densities)) or np.any(densities <= 0):
-        raise ValueError("slice densities must be finite and positive")
-    if not (math.isfinite(t_int) and t_int > 0):
-        raise ValueError(f"integration time must be positive, got {t_int}")
-    slice_time = t_int / densities.size
-    return float(1.0 / math.sqrt(np.sum(2.0 * slice_time / densities)))
-
-
-def refer_to_input(input_density, output_density):
-    """Output noise referred to the input by the low-frequency gain of the same analysis.
-
-    The gain is taken at the first point, where the integrating transconductance sets it.
-    Capacitive feedthrough raises the gain at high frequency without integrating, so the
-    frequency-dependent gain must not be used.
-    """
-    input_density = np.asarray(input_density, dtype=float)
-    output_density = np.asarray(output_density, dtype=float)
-    if input_density.shape != output_density.shape or input_density.size == 0:
-        raise ValueError("input and output densities must match")
-    if not (input_density[0] > 0 and output_density[0] > 0):
-        raise ValueError("first point of a spectrum must be positive")
-    gain = output_density[0] / input_density[0]
-    return output_density / gain
-
-
-def read_spectra(path):
-    """Noise spectra written by ngspice wrdata (wr_vecnames, wr_singlescale, appendwrite).
-
-    Each analysis adds a header and rows of frequency, input-referred and output density.
-    Returns a list of (frequency, input density, output density) arrays.
-    """
-    path = Path(path)
-    text = path.read_text()
-    blocks = []
-    rows = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "frequency":
-            rows = []
-            blocks.append(rows)
-            continue
-        if rows is None:
-            raise ValueError(f"{path}:{number}: data before a header")
-        if len(fields) != 3:
-            raise ValueError(f"{path}:{number}: expected three columns, got {len(fields)}")
-        try:
-            rows.append(tuple(float(field) for field in fields))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable number") from None
-    if not blocks:
-        raise ValueError(f"{path}: no spectrum")
-    spectra = []
-    for rows in blocks:
-        if len(rows) < 2:
-            raise ValueError(f"{path}: a spectrum has fewer than two points")
-        table = np.array(rows)
-        spectra.append((table[:, 0], table[:, 1], table[:, 2]))
-    return spectra
+@dataclass
+class Sensitivity:
+    times: np.ndarray      # s, centre of each charge
+    integrating: np.ndarray  # V of latch difference per C on DP (and minus that on DN)
+    latch: np.ndarray        # the same for LP and LN
+    gain: float            # V of latch difference per V of differential input
+    trip_v: float          # differential input at which the latch difference is zero
+    read_time: float       # s from CLKC falling to the read
 
 
 def read_figure(path, name):
@@ -119,10 +34,79 @@ def read_figure(path, name):
     raise ValueError(f"{path}: no line for {name}")
 
 
-def comparator_noise(spectra, t_int):
-    """Input-referred rms noise in V from one spectrum per equal slice of the integration window."""
-    densities = []
-    for freq, input_density, output_density in spectra:
-        referred = refer_to_input(input_density, output_density)
-        densities.append(window_density(freq, referred, t_int))
-    return integrated_sigma(t_int, densities)
+def read_charge_runs(path):
+    """Rows of instant, change on DP and DN, change on LP and LN, from noise_charge.txt."""
+    path = Path(path)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise ValueError(f"{path}:{number}: expected three columns, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable number") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two charge runs")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: instants must be finite and rising")
+    return table
+
+
+def sensitivity(read_path, charge_path):
+    """Sensitivity of the latch difference to charge on each node pair, and the input gain at the read."""
+    read = lambda name: read_figure(read_path, name)
+    charge = read("charge_c")
+    gain = read("step_response_v") / read("input_v")
+    if not (charge > 0 and gain != 0):
+        raise ValueError(f"{read_path}: charge {charge} C and gain {gain} do not give a sensitivity")
+    table = read_charge_runs(charge_path)
+    # the pair's two nodes carry opposite charges, so the change is twice a node's own
+    return Sensitivity(table[:, 0], table[:, 1] / (2 * charge), table[:, 2] / (2 * charge), gain,
+                       read("input_v") - read("reference_v") / gain, read("tread_s") - read("tfall_s"))
+
+
+def node_sensitivity(node, found):
+    """Sensitivity of one node of the comparator (dp, dn, lp, ln), zero for any other node."""
+    if node not in SENSITIVE:
+        return np.zeros_like(found.times)
+    pair, sign = SENSITIVE[node]
+    return sign * (found.integrating if pair == "d" else found.latch)
+
+
+def channel_weight(drain, source, found):
+    """Sensitivity to a noise current from drain to source: the charge leaves one node for the other."""
+    return node_sensitivity(source, found) - node_sensitivity(drain, found)
+
+
+def input_variance(times, weight, density):
+    """Input-referred variance from one channel, before the gain: the integral of S/2 w^2.
+
+    `density` is the one-sided drain-current density in A^2/Hz at each instant, white over the
+    evaluation, and `weight` the channel's sensitivity in V/C at the same instants.
+    """
+    times = np.asarray(times, dtype=float)
+    weight = np.asarray(weight, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not (times.shape == weight.shape == density.shape) or times.size < 2:
+        raise ValueError("instants, weights and densities must match, with two instants or more")
+    if not (np.all(np.isfinite(weight)) and np.all(np.isfinite(density))):
+        raise ValueError("a weight or density is not finite")
+    if np.any(density < 0):
+        raise ValueError("noise density is negative")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("instants must rise")
+    return float(np.trapezoid(density / 2 * weight**2, times))
+
+
+def input_sigma(variances, gain):
+    """Input-referred rms noise in V from the channels' variances at the latch and the input gain."""
+    variances = list(variances)
+    if not variances or any(not (math.isfinite(v) and v >= 0) for v in variances):
+        raise ValueError("channel variances must be finite and not negative")
+    if not (math.isfinite(gain) and gain != 0):
+        raise ValueError(f"gain {gain} does not refer the noise to the input")
+    return math.sqrt(sum(variances)) / abs(gain)

@@ -173,7 +173,7 @@ def read_model_spectrum(runs, corners):
 def read_noise(runs, corners):
     noise = {}
     for corner in corners:
-        log = find_run(runs, "comparator", corner) / "post.log"
+        log = find_run(runs, "comparator", corner) / "command.log"
         noise[corner] = required(read_figures(log), "noise_lsb", log)
     return noise
 

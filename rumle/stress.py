@@ -1,6 +1,6 @@
 """Largest terminal voltages of the 1.8 V devices in a block, from saved net voltages."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +26,7 @@ CORE_SCHEMATICS = [Path(__file__).parents[1] / "analog" / f"{cell}.sp"
 class Subcircuit:
     name: str
     ports: list
-    instances: list  # (name, nets, model)
+    instances: list  # (name, nets, model, parameters)
 
 
 @dataclass
@@ -34,6 +34,7 @@ class Device:
     path: str      # e.g. xcore.xswp.xmo1
     model: str
     vectors: dict  # terminal name to saved vector, or GROUND
+    parameters: dict = field(default_factory=dict)  # w, l and the junction areas, as written
 
 
 @dataclass
@@ -88,7 +89,8 @@ def read_subcircuits(text, source="netlist"):
             nets = [word.lower() for word in words[1:] if "=" not in word]
             if len(nets) < 2 or any("=" in word for word in words[1:len(nets) + 1]):
                 raise ValueError(f"{where}: cannot read instance '{line}'")
-            current.instances.append((keyword, nets[:-1], nets[-1]))
+            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            current.instances.append((keyword, nets[:-1], nets[-1], parameters))
         elif keyword[0] in "cr" and len(words) >= 4:
             pass  # wire loads and resistors carry no 1.8 V device
         else:
@@ -136,13 +138,13 @@ def devices(subcircuits, model, path, nets):
     ports = dict(zip(subcircuit.ports, nets))
 
     found = []
-    for name, instance_nets, instance_model in subcircuit.instances:
+    for name, instance_nets, instance_model, parameters in subcircuit.instances:
         where = f"{path}.{name}"
         terminals = [vector(path, net, ports) for net in instance_nets]
         if instance_model in MOSFETS:
             if len(terminals) != 4:
                 raise ValueError(f"{where}: {instance_model} needs 4 nets, has {len(terminals)}")
-            found.append(Device(where, instance_model, dict(zip(TERMINALS, terminals))))
+            found.append(Device(where, instance_model, dict(zip(TERMINALS, terminals)), parameters))
         elif instance_model in CAPACITORS:
             if len(terminals) != 2:
                 raise ValueError(f"{where}: {instance_model} needs 2 nets, has {len(terminals)}")

@@ -29,8 +29,8 @@ def test_garbled_die_line_fails():
 def test_comparator_noise_is_read(tmp_path):
     for corner in ("tt", "slow_cold"):
         (tmp_path / "comparator" / corner).mkdir(parents=True)
-        shutil.copy(CASES / "plots_comparator.log", tmp_path / "comparator" / corner / "post.log")
-    assert plots.read_noise([tmp_path], ["tt", "slow_cold"]) == {"tt": 0.330705, "slow_cold": 0.330705}
+        shutil.copy(CASES / "plots_comparator.log", tmp_path / "comparator" / corner / "command.log")
+    assert plots.read_noise([tmp_path], ["tt", "slow_cold"]) == {"tt": 0.192966, "slow_cold": 0.192966}
 
 
 def test_garbled_or_missing_noise_fails(tmp_path):
@@ -135,7 +135,7 @@ def write_runs(folder, dies=3):
         outputs = 430 * np.sin(2 * np.pi * 93.75e3 * times) + 0.3 * np.cos(np.arange(32))
         post.write_text("".join(f"* conversion {number:2d} sampled at {time * 1e6:9.4f} us: DOUT {round((output + 512) * 16):5d}, "
                                 f"{output:9.4f} LSB\n" for number, (time, output) in enumerate(zip(times, outputs))))
-        comparator = folder / "spec" / "comparator" / corner / "post.log"
+        comparator = folder / "spec" / "comparator" / corner / "command.log"
         comparator.parent.mkdir(parents=True)
         comparator.write_text((CASES / "plots_comparator.log").read_text())
 
@@ -172,7 +172,7 @@ def arguments(spec, linearity, out):
 
 def test_missing_input_draws_nothing(tmp_path):
     spec, linearity = write_runs(tmp_path / "run")
-    (spec / "comparator" / "fast_hot" / "post.log").unlink()
+    (spec / "comparator" / "fast_hot" / "command.log").unlink()
     out = tmp_path / "doc"
     out.mkdir()
     assert plots.main(arguments(spec, linearity, out)) == 1

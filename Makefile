@@ -71,11 +71,12 @@ demo: build
 	signoff sim signoff/rumle.toml sine --corner tt
 	@cat build/signoff/rumle.sim.sine/spec/sine/tt/post.log
 
-# Block benches at the crossings of the specification's ranges, outside CI, two simulations at a time.
+# Block benches at the crossings of the specification's ranges, outside CI, two benches at a time.
 # The table is written even when a run fails, and then the target fails.
 CROSSINGS        := ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := sampler comparator offset settling powercell
-CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES)))
+NOISE_CROSSINGS  := tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_low_cold ss_high_cold ss_high_hot ff_low_cold ff_high_hot
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES))) $(addsuffix .comparator,$(NOISE_CROSSINGS))
 
 crossings: build
 	rm -rf build/crossings
@@ -85,7 +86,7 @@ crossings: build
 		'signoff sim -j 1 --samples 0 bench/crossings.toml $${0#*.} --corner $${0%%.*} --out build/crossings/$$0 > build/crossings/$$0.log 2>&1' RUN \
 		|| status=1; \
 	$(PYTHON) -m rumle.crossings build/crossings --corners $(CROSSINGS) --benches $(CROSSING_BENCHES) \
-		--out build/crossings/table.md || status=1; \
+		--comparator-corners $(NOISE_CROSSINGS) --out build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; \
 	exit $$status
 

@@ -43,42 +43,47 @@ SWITCH = {
 }
 
 # The comparator sits below the switch row in two bands that face a channel between them, band U
-# above and band D below. Its two halves are mirror images about x = 0: columns -1 to -6 hold the
-# side of DP, LN, BN and OUTN, and columns 1 to 6 their partners. The input pair is a cross-coupled
-# quad in columns -1 and 1. The clock gate and the tail fill columns -7 to -11. A place is (band,
-# column, flipped), and a device right of the axis is drawn as the mirror image of its partner.
+# above and band D below. Its two halves are mirror images about x = 0: columns -1 to -7 hold the
+# side of DP, LN, BN and OUTN, and columns 1 to 7 their partners. The input pair is a cross-coupled
+# quad in columns -1 and 1, and the cross-driven devices a second quad in columns -2 and 2, so that
+# DP and DN each have three stubs from either band. With the second quad in band D alone, DN met LN
+# 0.05 fF more than DP met LP, and the trip point moved by 1.3 mV. The clock gate and the tail fill
+# columns -8 to -12. A place is (band, column, flipped), and a device right of the axis is drawn as
+# the mirror image of its partner.
 COMPARATOR = {
-    "Xinp":  ("nfet", 0.84, 1.0, 2, "DP", "INP", "xpair/SRC", "VSSA", [("U", -1, False), ("D", 1, True)]),
-    "Xinn":  ("nfet", 0.84, 1.0, 2, "DN", "INN", "xpair/SRC", "VSSA", [("D", -1, True), ("U", 1, False)]),
-    "Xlnp":  ("nlvt", 0.42, 0.15, 1, "LN", "LP", "DP", "VSSA", [("U", -2, False)]),
-    "Xlnn":  ("nlvt", 0.42, 0.15, 1, "LP", "LN", "DN", "VSSA", [("U", 2, False)]),
-    "Xrdp":  ("pfet", 0.7, 0.15, 1, "DP", "EVAL", "VDDA", "VDDA", [("D", -2, True)]),
-    "Xrdn":  ("pfet", 0.7, 0.15, 1, "DN", "EVAL", "VDDA", "VDDA", [("D", 2, True)]),
-    "Xbnn1": ("nfet", 0.42, 0.15, 1, "BN", "LN", "VSSA", "VSSA", [("U", -3, False)]),
-    "Xbpn1": ("nfet", 0.42, 0.15, 1, "BP", "LP", "VSSA", "VSSA", [("U", 3, False)]),
-    "Xlpp":  ("pfet", 0.5, 0.15, 1, "LN", "LP", "VDDA", "VDDA", [("D", -3, True)]),
-    "Xlpn":  ("pfet", 0.5, 0.15, 1, "LP", "LN", "VDDA", "VDDA", [("D", 3, True)]),
-    "Xbnn2": ("nfet", 0.42, 0.15, 1, "OUTN", "BN", "VSSA", "VSSA", [("U", -4, False)]),
-    "Xbpn2": ("nfet", 0.42, 0.15, 1, "OUTP", "BP", "VSSA", "VSSA", [("U", 4, False)]),
-    "Xrln":  ("pfet", 1.5, 0.15, 1, "LN", "EVAL", "VDDA", "VDDA", [("D", -4, False)]),
-    "Xrlp":  ("pfet", 1.5, 0.15, 1, "LP", "EVAL", "VDDA", "VDDA", [("D", 4, False)]),
-    "Xbnp1": ("pfet", 0.42, 0.15, 1, "BN", "LN", "VDDA", "VDDA", [("U", -5, False)]),
-    "Xbpp1": ("pfet", 0.42, 0.15, 1, "BP", "LP", "VDDA", "VDDA", [("U", 5, False)]),
-    "Xbnp2": ("pfet", 0.84, 0.15, 1, "OUTN", "BN", "VDDA", "VDDA", [("U", -6, False)]),
-    "Xbpp2": ("pfet", 0.84, 0.15, 1, "OUTP", "BP", "VDDA", "VDDA", [("U", 6, False)]),
-    "Xtail": ("nfet", 2.0, 0.15, 1, "xpair/SRC", "EVAL", "TAIL", "VSSA", [("U", -7, False)]),
-    "Xdis":  ("nfet", 1.0, 0.15, 1, "TAIL", "RST", "VSSA", "VSSA", [("D", -7, True)]),
-    "Xweak": ("nfet", 0.42, 4.0, 1, "TAIL", "EVAL", "VSSA", "VSSA", [("U", -8, False)]),
-    "Xg4":   ("nfet", 0.42, 0.15, 1, "EVAL", "PD", "VSSA", "VSSA", [("D", -8, False)]),
-    "Xg2":   ("pfet", 0.42, 0.5, 1, "EVAL", "CLKC", "GN", "VDDA", [("U", -9, False)]),
-    "Xg3":   ("nfet", 0.42, 0.15, 1, "EVAL", "CLKC", "VSSA", "VSSA", [("D", -9, True)]),
-    "Xg5":   ("pfet", 0.84, 0.15, 1, "RST", "EVAL", "VDDA", "VDDA", [("U", -10, False)]),
-    "Xg6":   ("nfet", 0.42, 0.15, 1, "RST", "EVAL", "VSSA", "VSSA", [("D", -10, False)]),
-    "Xg1":   ("pfet", 0.42, 0.15, 1, "GN", "PD", "VDDA", "VDDA", [("U", -11, False)]),
-    "Xcgn":  ("nfet", 2.0, 1.5, 1, "VSSA", "GN", "VSSA", "VSSA", [("D", -11, False)]),
+    "Xinp":  ("nlvt", 0.84, 1.0, 2, "DP", "INP", "xpair/SRC", "VSSA", [("U", -1, False), ("D", 1, True)]),
+    "Xinn":  ("nlvt", 0.84, 1.0, 2, "DN", "INN", "xpair/SRC", "VSSA", [("D", -1, True), ("U", 1, False)]),
+    "Xcp":   ("nlvt", 0.84, 3.3, 2, "DP", "INN", "xpair/SRC", "VSSA", [("U", -2, False), ("D", 2, True)]),
+    "Xcn":   ("nlvt", 0.84, 3.3, 2, "DN", "INP", "xpair/SRC", "VSSA", [("D", -2, True), ("U", 2, False)]),
+    "Xlnp":  ("nlvt", 0.42, 0.15, 1, "LN", "LP", "DP", "VSSA", [("U", -3, False)]),
+    "Xlnn":  ("nlvt", 0.42, 0.15, 1, "LP", "LN", "DN", "VSSA", [("U", 3, False)]),
+    "Xrdp":  ("pfet", 0.7, 0.15, 1, "DP", "EVAL", "VDDA", "VDDA", [("D", -3, True)]),
+    "Xrdn":  ("pfet", 0.7, 0.15, 1, "DN", "EVAL", "VDDA", "VDDA", [("D", 3, True)]),
+    "Xbnn1": ("nfet", 0.42, 0.15, 1, "BN", "LN", "VSSA", "VSSA", [("U", -4, False)]),
+    "Xbpn1": ("nfet", 0.42, 0.15, 1, "BP", "LP", "VSSA", "VSSA", [("U", 4, False)]),
+    "Xlpp":  ("pfet", 0.5, 0.15, 1, "LN", "LP", "VDDA", "VDDA", [("D", -4, True)]),
+    "Xlpn":  ("pfet", 0.5, 0.15, 1, "LP", "LN", "VDDA", "VDDA", [("D", 4, True)]),
+    "Xbnn2": ("nfet", 0.42, 0.15, 1, "OUTN", "BN", "VSSA", "VSSA", [("U", -5, False)]),
+    "Xbpn2": ("nfet", 0.42, 0.15, 1, "OUTP", "BP", "VSSA", "VSSA", [("U", 5, False)]),
+    "Xrln":  ("pfet", 2.2, 0.15, 1, "LN", "EVAL", "VDDA", "VDDA", [("D", -5, False)]),
+    "Xrlp":  ("pfet", 2.2, 0.15, 1, "LP", "EVAL", "VDDA", "VDDA", [("D", 5, False)]),
+    "Xbnp1": ("pfet", 0.42, 0.15, 1, "BN", "LN", "VDDA", "VDDA", [("U", -6, False)]),
+    "Xbpp1": ("pfet", 0.42, 0.15, 1, "BP", "LP", "VDDA", "VDDA", [("U", 6, False)]),
+    "Xbnp2": ("pfet", 0.84, 0.15, 1, "OUTN", "BN", "VDDA", "VDDA", [("U", -7, False)]),
+    "Xbpp2": ("pfet", 0.84, 0.15, 1, "OUTP", "BP", "VDDA", "VDDA", [("U", 7, False)]),
+    "Xtail": ("nfet", 2.0, 0.15, 1, "xpair/SRC", "EVAL", "TAIL", "VSSA", [("U", -8, False)]),
+    "Xdis":  ("nfet", 1.0, 0.15, 1, "TAIL", "RST", "VSSA", "VSSA", [("D", -8, True)]),
+    "Xweak": ("nfet", 0.42, 0.5, 1, "TAIL", "EVAL", "VSSA", "VSSA", [("U", -9, True)]),
+    "Xg4":   ("nfet", 0.42, 0.15, 1, "EVAL", "PD", "VSSA", "VSSA", [("D", -9, False)]),
+    "Xg2":   ("pfet", 0.42, 0.5, 1, "EVAL", "CLKC", "GN", "VDDA", [("U", -10, False)]),
+    "Xg3":   ("nfet", 0.42, 0.15, 1, "EVAL", "CLKC", "VSSA", "VSSA", [("D", -10, True)]),
+    "Xg5":   ("pfet", 0.84, 0.15, 1, "RST", "EVAL", "VDDA", "VDDA", [("U", -11, False)]),
+    "Xg6":   ("nfet", 0.42, 0.15, 1, "RST", "EVAL", "VSSA", "VSSA", [("D", -11, False)]),
+    "Xg1":   ("pfet", 0.42, 0.15, 1, "GN", "PD", "VDDA", "VDDA", [("U", -12, False)]),
+    "Xcgn":  ("nfet", 2.0, 1.5, 1, "VSSA", "GN", "VSSA", "VSSA", [("D", -12, False)]),
 }
 
-HALF = 6   # columns of each half
+HALF = 7   # columns of each half
 
 # MIM CAPACITORS
 # name, w, l (um), top plate, bottom plate
@@ -132,13 +137,13 @@ EVEN_STUBS = [("xcmp/DP", "xcmp/DN"), ("xcmp/LP", "xcmp/LN")]
 
 # Met4 risers join a net's rows in the comparator's channels and the switch channel. Each sits in
 # the gap between the two columns named, or left of the clock gate ("left", and "end" 1 um further).
-RISERS = {"VDDA": "left", "VSSA": "end", "PD": (-11, -10), "TOPP": (-2, -1), "TOPN": (2, 1),
+RISERS = {"VDDA": "left", "VSSA": "end", "PD": (-12, -11), "TOPP": (-2, -1), "TOPN": (2, 1),
           "xcmp/xpair/SRC": (-1, 1)}
-TAIL_CAP_COLUMN = -9   # the tail capacitor's strap sits over this column
+TAIL_CAP_COLUMN = -10   # the tail capacitor's strap sits over this column
 
 # GEOMETRY (um)
 GAP = 1.3            # between device outlines, over the 1.27 um nwell spacing
-REGION_GAP = 4.0     # between the comparator's halves and its clock gate, so that no pair sees it
+REGION_GAP = 7.0     # between the comparator's halves and its clock gate; at 4 um TAIL and RST met LN, a 0.3 mV trip point
 NEAR_GAP = 0.4       # between comparator columns of the same device types, over the 0.38 um implant spacing
 BLOCK_GAP = 4.0      # between the switch rows and the comparator's columns
 PITCH = 0.75         # channel rows

@@ -7,7 +7,7 @@ from pathlib import Path
 
 FIGURES = {
     "sampler": ["stress_v", "fit_err_lsb", "ron_min_ohm", "ron_max_ohm", "ron_ratio"],
-    "comparator": ["noise_lsb", "t_resolve_ns", "energy_fj"],
+    "comparator": ["noise_lsb", "trip_mv", "t_resolve_ns", "energy_fj", "stress_v"],
     "offset": ["offset_mv"],
     "settling": ["err_lsb"],
     "powercell": ["reset_delay_ns", "rail_ns", "rail_margin_ns"],
@@ -32,14 +32,20 @@ def read_figures(text, bench, corner):
     return figures
 
 
-def gather(folder, corners, benches):
+def bench_corners(corners, benches, comparator_corners=()):
+    """The crossings of each bench: every bench at `corners`, the comparator at its own ones too."""
+    return {bench: list(corners) + ([c for c in comparator_corners if c not in corners] if bench == "comparator" else [])
+            for bench in benches}
+
+
+def gather(folder, corners, benches, comparator_corners=()):
     """Figures by bench and corner, from folder/CORNER.BENCH.log. Every listed figure must be there."""
     found = {}
     missing = []
-    for bench in benches:
+    for bench, its_corners in bench_corners(corners, benches, comparator_corners).items():
         if bench not in FIGURES:
             raise ValueError(f"no figure list for bench {bench}")
-        for corner in corners:
+        for corner in its_corners:
             log = Path(folder) / f"{corner}.{bench}.log"
             if not log.exists():
                 missing.append(f"{log.name} (no log)")
@@ -56,13 +62,13 @@ def gather(folder, corners, benches):
     return found, missing
 
 
-def tables(found, corners, benches):
+def tables(found, corners, benches, comparator_corners=()):
     lines = []
-    for bench in benches:
+    for bench, its_corners in bench_corners(corners, benches, comparator_corners).items():
         names = FIGURES[bench]
         lines += [f"## {bench}", "", "| Crossing | " + " | ".join(names) + " |",
                   "|---|" + "---|" * len(names)]
-        for corner in corners:
+        for corner in its_corners:
             figures = found.get((bench, corner), {})
             cells = [f"{figures[name]:.4g}" if isinstance(figures.get(name), float) else "missing"
                      for name in names]
@@ -76,11 +82,12 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--comparator-corners", nargs="*", default=[], help="crossings of the comparator bench alone")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    found, missing = gather(args.folder, args.corners, args.benches)
-    Path(args.out).write_text(tables(found, args.corners, args.benches))
+    found, missing = gather(args.folder, args.corners, args.benches, args.comparator_corners)
+    Path(args.out).write_text(tables(found, args.corners, args.benches, args.comparator_corners))
     if missing:
         for item in missing:
             print(f"missing: {item}", file=sys.stderr)

@@ -50,9 +50,9 @@ PARAMETERS = {
 MISMATCH = 0.03
 
 # Comparator offset sigma of the comparator_offset row: the offset bench over its 8 mismatch samples
-# at tt on the extracted core, 9.5 mV in the clean-clone CI run. It is the one parameter that no block
-# run of this bench gives, because a mismatch run takes a bench of its own.
-OFFSET_SIGMA_V = 9.5e-3
+# at tt on the extracted core, 13.0 mV in signoff. It is the one parameter that no block run of this
+# bench gives, because a mismatch run takes a bench of its own.
+OFFSET_SIGMA_V = 13.0e-3
 
 SEEDS = 20
 JOBS = 4

@@ -26,8 +26,8 @@ def conversion_cycles(repeats):
     return 16 + checked_repeats(repeats)
 
 # Nominal comparator noise at the comparator (comparator bench on the extracted core at the typical
-# corner, 0.331 LSB) and the top-plate attenuation, which turns it into code LSB.
-SIGMA_COMPARATOR_LSB = 0.33
+# corner, 0.410 LSB) and the top-plate attenuation, which turns it into code LSB.
+SIGMA_COMPARATOR_LSB = 0.41
 ALPHA = 0.97
 BOUND_LSB = 0.8
 

@@ -53,7 +53,10 @@ def test_convert_rejects_nan():
 
 # REPEAT COUNTS
 
-def sine_sndr(repeats, sigma=0.33, count=4096, seed=11):
+NOMINAL = table.SIGMA_COMPARATOR_LSB / table.ALPHA   # the tables' own noise, code LSB
+
+
+def sine_sndr(repeats, sigma=NOMINAL, count=4096, seed=11):
     rate = 1.0 / (16 + repeats)
     frequency, _ = spectrum.coherent_frequency(0.47 * rate, rate, count)
     inputs = 426.67 * np.sin(2 * np.pi * frequency / rate * np.arange(count) + 0.3)
@@ -65,10 +68,10 @@ def test_sndr_grows_with_the_repeats():
     figures = {repeats: sine_sndr(repeats) for repeats in (0, 8, 16, 48)}
     assert figures[0] < figures[8] < figures[16] < figures[48]
     # without repeats the error is the quantisation and the noise of the last decision
-    assert figures[0] == pytest.approx(20 * np.log10(426.67 / np.sqrt(2) / np.sqrt(1 / 12 + 0.33**2)), abs=0.3)
-    assert figures[8] == pytest.approx(62.6, abs=0.6)
-    assert figures[16] == pytest.approx(65.7, abs=0.6)
-    assert figures[48] == pytest.approx(69.5, abs=0.6)
+    assert figures[0] == pytest.approx(20 * np.log10(426.67 / np.sqrt(2) / np.sqrt(1 / 12 + NOMINAL**2)), abs=0.3)
+    assert figures[8] == pytest.approx(62.3, abs=0.6)
+    assert figures[16] == pytest.approx(64.9, abs=0.6)
+    assert figures[48] == pytest.approx(67.8, abs=0.6)
 
 
 def test_noise_free_code_without_repeats():

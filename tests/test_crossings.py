@@ -56,3 +56,20 @@ def test_missing_log_and_unknown_bench_fail(tmp_path):
     assert missing == ["ff_cold.sampler.log (no log)"]
     with pytest.raises(ValueError):
         crossings.gather(tmp_path, ["ff_cold"], ["sine"])
+
+
+def test_comparator_alone_at_its_own_crossings(tmp_path):
+    shutil.copy(CASES / "crossings_powercell.log", tmp_path / "ff_cold.powercell.log")
+    (tmp_path / "ff_cold.comparator.log").write_text(
+        "comparator ff_cold: t_resolve_ns=5.2, energy_fj=493, stress_v=2.0, noise_lsb=0.316, trip_mv=0.06\n")
+    (tmp_path / "tt_low_hot.comparator.log").write_text(
+        "comparator tt_low_hot: t_resolve_ns=7.9, energy_fj=520, stress_v=1.9, noise_lsb=0.544, trip_mv=0.12\n")
+    out = tmp_path / "table.md"
+    arguments = [str(tmp_path), "--corners", "ff_cold", "--benches", "comparator", "powercell", "--out", str(out)]
+    assert crossings.main(arguments + ["--comparator-corners", "tt_low_hot"]) == 0
+    comparator_part, powercell_part = out.read_text().split("## powercell")
+    assert "| tt_low_hot | 0.544 | 0.12 | 7.9 | 520 | 1.9 |" in comparator_part
+    assert "| ff_cold | 0.316 | 0.06 | 5.2 | 493 | 2 |" in comparator_part
+    assert "tt_low_hot" not in powercell_part
+    # a comparator crossing without its log fails
+    assert crossings.main(arguments + ["--comparator-corners", "tt_low_hot", "ss_high_cold"]) == 1

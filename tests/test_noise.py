@@ -110,7 +110,8 @@ def noise_deck_devices():
 
 def test_devices_on_the_sensitive_nodes():
     found = {device.path: device for device in noise_deck_devices()}
-    for name in ("xpair.xinp", "xpair.xinn", "xlnp", "xlnn", "xlpp", "xlpn", "xrdp", "xrdn", "xrlp", "xrln"):
+    for name in ("xpair.xinp", "xpair.xinn", "xpair.xcp", "xpair.xcn", "xlnp", "xlnn", "xlpp", "xlpn",
+                 "xrdp", "xrdn", "xrlp", "xrln"):
         assert f"xcore.xcmp.{name}" in found
     # the tail, the clock gate and the output buffers end on no integrating or latch node
     assert not any(path.split(".")[-1] in ("xtail", "xweak", "xdis", "xbnp1", "xbnn2", "xg3") for path in found)

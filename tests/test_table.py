@@ -59,9 +59,14 @@ def test_controller_table_at_each_count(setting, repeats):
     assert all(entries[n] == -entries[repeats - n] for n in range(repeats + 1))
     assert all(later <= earlier for earlier, later in zip(entries, entries[1:]))
     if repeats:
-        # the ends sit at the bound, and a lone one is a smaller estimate than none
+        # The ends sit at the bound, and a lone one is a smaller estimate than none unless its
+        # probit lies beyond the bound too (48 repeats at the nominal noise).
         assert entries[0] == 13 and entries[-1] == -13
-        assert 0 < entries[1] < entries[0]
+        sigma = table.SIGMA_COMPARATOR_LSB / table.ALPHA
+        if table.closed_form(1, sigma, table.BOUND_LSB, repeats) < table.BOUND_LSB:
+            assert 0 < entries[1] < entries[0]
+        else:
+            assert entries[1] == entries[0]
 
 
 def test_no_repeats_estimates_zero():

@@ -56,7 +56,7 @@ Xlpn LP LN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6
 * The pair's channel forms as the tail switch turns on and takes part of its charge from DP and DN.
 * Xrdp and Xrdn are wider than minimum so that they hold DP and DN below 1.95 V through that edge.
 * Xrlp and Xrln hold the high latch node while the low one and DP, DN rise in reset. They are wide
-* against the coupling of the second quad's stubs, which kicked that node to 2.02 V at fast_hot.
+* against the coupling of the second quad's stubs, which kick that node above VDDA at the reset edge.
 Xrdp DP EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 Xrdn DN EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 Xrlp LP EVAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98

@@ -24,15 +24,15 @@ CI.
        binary search has no redundancy. About a third of conversions then end
        with the residue beyond 0.5 LSB. A table bounded to 0.5 LSB gives 0.34 LSB
        rms of estimate error at 0.6 LSB noise (58.6 dB).
-     - The table is bounded to R = 0.8 LSB. Comparator noise is held to 0.52 LSB
-       or less at fast_hot.
+     - The table is bounded to R = 0.8 LSB. Comparator noise is held near
+       0.52 LSB at fast_hot, where the model keeps 61 dB.
      - Covered now: ``tests/test_behaviour.py`` runs a behavioural SAR with noise
        on all 26 comparisons (0.21 LSB rms at 0.52 LSB noise, and the 0.8 LSB
        bound beats 0.5 LSB at 0.6 LSB noise). ``tests/test_table.py`` checks that
        the table is antisymmetric and ends at the bound: entry 0 is +16R and
        entry 16 is -16R, with the sign that R2 fixed. ``make records`` runs the
        model over 20 seeds at tt with the noise forced and the table fixed:
-       64.9, 64.3, 61.5 and 59.7 dB at 0.30, 0.40, 0.52 and 0.60 LSB, so the
+       63.8, 64.4, 62.4 and 60.6 dB at 0.30, 0.40, 0.52 and 0.60 LSB, so the
        0.52 LSB ceiling holds 61 dB and 0.60 LSB does not.
    * - R2
      - major
@@ -406,9 +406,16 @@ R24 to R26 belong to the drawn DAC, which is not built yet.
        no repeats the error is about the square root of 1/12 plus the noise
        squared, 8 repeats lose about 3 dB from 16, and at 48 repeats the fixed
        table scales each estimate by its nominal noise over the true one.
-     - Today's comparator (0.29 to 0.33 LSB) meets the mode rows. The
-       window's upper end moves to 0.38 LSB when the comparator is next
-       worked.
+     - None. The locked floor at the coldest crossing sets 0.41 to 0.52 LSB
+       at the corners, so the rows at no repeats and at 48 repeats stay
+       open.
      - Own rows model_sndr_none, model_sndr_8 and model_sndr_48 at every
        corner (model bench). With the noise forced to 0.40 LSB, the
-       noise_040 record of ``make records`` reads 55.86, 62.38, 64.32 and 66.11 dB with none, 8, 16 and 48 repeats, so the 48-repeat row is the first to go.
+       noise_040 record of ``make records`` reads 55.79, 62.18, 64.41 and 66.91 dB with none, 8, 16 and 48 repeats, so the 48-repeat row is the first to go.
+   * - R30
+     - major
+     - The noise estimate's window ended while the input pair was still fully
+       sensitive, reading 1.5 to 1.9 times the noise; the comparator lay under
+       0.3 LSB.
+     - Impulse-sensitivity estimate; cross-driven devices.
+     - comparator_noise (comparator bench), ``make crossings``.

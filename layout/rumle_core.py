@@ -46,10 +46,10 @@ SWITCH = {
 # above and band D below. Its two halves are mirror images about x = 0: columns -1 to -7 hold the
 # side of DP, LN, BN and OUTN, and columns 1 to 7 their partners. The input pair is a cross-coupled
 # quad in columns -1 and 1, and the cross-driven devices a second quad in columns -2 and 2, so that
-# DP and DN each have three stubs from either band. With the second quad in band D alone, DN met LN
-# 0.05 fF more than DP met LP, and the trip point moved by 1.3 mV. The clock gate and the tail fill
-# columns -8 to -12. A place is (band, column, flipped), and a device right of the axis is drawn as
-# the mirror image of its partner.
+# DP and DN each have three stubs from either band. With the second quad in band D alone, DN's stubs
+# crossed LN more often than DP's crossed LP, which moved the trip point by more than the bench's
+# 0.1 LSB decisions allow. The clock gate and the tail fill columns -8 to -12. A place is (band,
+# column, flipped), and a device right of the axis is drawn as the mirror image of its partner.
 COMPARATOR = {
     "Xinp":  ("nlvt", 0.84, 1.0, 2, "DP", "INP", "xpair/SRC", "VSSA", [("U", -1, False), ("D", 1, True)]),
     "Xinn":  ("nlvt", 0.84, 1.0, 2, "DN", "INN", "xpair/SRC", "VSSA", [("D", -1, True), ("U", 1, False)]),
@@ -143,7 +143,7 @@ TAIL_CAP_COLUMN = -10   # the tail capacitor's strap sits over this column
 
 # GEOMETRY (um)
 GAP = 1.3            # between device outlines, over the 1.27 um nwell spacing
-REGION_GAP = 7.0     # between the comparator's halves and its clock gate; at 4 um TAIL and RST met LN, a 0.3 mV trip point
+REGION_GAP = 7.0     # between the comparator's halves and its clock gate, so that TAIL and RST stay clear of LN
 NEAR_GAP = 0.4       # between comparator columns of the same device types, over the 0.38 um implant spacing
 BLOCK_GAP = 4.0      # between the switch rows and the comparator's columns
 PITCH = 0.75         # channel rows

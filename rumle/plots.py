@@ -327,7 +327,7 @@ def linearity_plot(plt, result, out):
 def noise_plot(plt, noise, crossings, locked, window, out):
     names = list(noise) + list(crossings)
     values = list(noise.values()) + list(crossings.values())
-    fig, axes = plt.subplots(figsize=(6.4, 3.4))
+    fig, axes = plt.subplots(figsize=(8.4, 3.6))
     axes.axhspan(*locked, color="tab:green", alpha=0.12, label=f"locked row, {locked[0]:g} to {locked[1]:g} LSB")
     axes.axhspan(*window, color="tab:green", alpha=0.25, label=f"estimator window, {window[0]:g} to {window[1]:g} LSB")
     axes.plot(range(len(noise)), list(noise.values()), "o", color="tab:blue", label="comparator bench, signoff corners")
@@ -335,8 +335,8 @@ def noise_plot(plt, noise, crossings, locked, window, out):
         axes.plot(range(len(noise), len(names)), list(crossings.values()), "s", color="tab:orange",
                   label="comparator bench, make crossings")
     for index, value in enumerate(values):
-        axes.annotate(f"{value:.3f}", (index, value), textcoords="offset points", xytext=(0, 6), ha="center", fontsize=7)
-    axes.set_xticks(range(len(names)), names, rotation=20, fontsize=8)
+        axes.annotate(f"{value:.3f}", (index, value), textcoords="offset points", xytext=(0, 6), ha="center", fontsize=6)
+    axes.set_xticks(range(len(names)), names, rotation=35, ha="right", fontsize=7)
     axes.set_xlim(-0.5, len(names) - 0.5)
     axes.set_ylim(0.25, 0.65)
     axes.set_ylabel("noise (LSB rms)")

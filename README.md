@@ -20,39 +20,40 @@ The core (both switches and the comparator) is drawn by a script, passes DRC and
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| sampling error of the held sine (LSB rms) | 0.15 | 0.0063 | 0.0043 | 0.0039 | sampler bench |
-| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0073 | | | sampler bench |
-| DC inputs from the best-fit line (LSB) | 3 | 0.76 | 0.73 | 0.42 | convert bench |
-| first conversion after release (LSB) | 3 | 0.51 | 0.09 | 0.32 | convert bench |
-| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 1.15 | | | convert bench |
-| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.69 | 0.83 | 0.85 | sine bench |
-| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.331 | 0.314 | 0.322 | comparator bench |
-| the same, own window of the estimator budget (open) | 0.33 to 0.50 | 0.331 | 0.314 | 0.322 | comparator bench |
-| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.0003 | 0.0002 | 0.043 | powerdown bench |
-| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 4.93 | | | sine bench |
-| model: SNDR after calibration, median of 20 dies (dB) | 61 | 65.17 | 65.01 | 65.24 | model bench |
-| model: largest recovered error-word error over 20 dies (LSB) | 0.25 | 0.12 | 0.12 | 0.12 | model bench |
-| model without noise against the transistors, six DC inputs (LSB) | 1 | 0.021 | 0.058 | 0.058 | agree bench |
+| sampling error of the held sine (LSB rms) | 0.15 | 0.0060 | 0.0056 | 0.0046 | sampler bench |
+| the same, 8 mismatch samples at tt (worst, LSB rms) | 0.15 | 0.0071 | | | sampler bench |
+| DC inputs from the best-fit line (LSB) | 3 | 0.67 | 0.50 | 0.89 | convert bench |
+| first conversion after release (LSB) | 3 | 0.15 | 0.37 | 0.18 | convert bench |
+| DC inputs, 6 mismatch samples at tt (worst, LSB) | 3 | 0.90 | | | convert bench |
+| sine from the best-fit sine, 32 conversions (LSB) | 3 | 0.93 | 0.84 | 0.85 | sine bench |
+| comparator noise (LSB rms, estimate from .noise) | 0.3 to 0.6 | 0.410 | 0.338 | 0.523 | comparator bench |
+| the same at ff, 1.9 V, -40 C (own row) | 0.3 to 0.6 | | | 0.314 | comparator bench |
+| the same, own window of the estimator budget (open) | 0.33 to 0.50 | 0.410 | 0.338 | 0.523 | comparator bench |
+| power-down current, VDDA + VDDD + VREF (uA) | 1 | 0.0003 | 0.0002 | 0.044 | powerdown bench |
+| analog power at 200 kS/s, VDDA + VREF (uW) | 15 | 4.97 | | | sine bench |
+| model: SNDR after calibration, median of 20 dies (dB) | 61 | 64.33 | 64.41 | 62.17 | model bench |
+| model: largest recovered error-word error over 20 dies (LSB) | 0.25 | 0.14 | 0.14 | 0.16 | model bench |
+| model without noise against the transistors, six DC inputs (LSB) | 1 | 0.073 | 0.022 | 0.060 | agree bench |
 | controller bench on the model in lockstep with the ungated controller, failed checks of 25921, RTL and routed netlist | 0 | 0 | | | logic bench |
 | unknown output bits after reset, RTL and routed netlist | 0 | 0 | | | logic bench |
 | routed controller, DRC and antenna violations | 0 | 0 | | | flow bench |
-| routed controller, setup and hold slack at the slow library, 5% derate (ns) | 0 | 2.410, 0.335 | | | flow bench |
-| routed controller, setup and hold slack at the fast library, 5% derate (ns) | 0 | 6.271, 0.175 | | | flow bench |
-| routed controller power at tt, 16 repeats, one conversion's activity (uW, own row) | 20 | 18.27 | | | flow bench |
-| no repeats: six DC inputs, first conversion after release (LSB, own rows) | 3 | 0.47, 0.29 | | | convert_none bench |
-| 8 repeats: the same (LSB, own rows) | 3 | 0.76, 0.51 | | | convert_8 bench |
-| 48 repeats: the same (LSB, own rows) | 3 | 0.76, 0.51 | | | convert_48 bench |
-| analog power with none, 8 and 48 repeats (uW, own rows) | 15 | 7.19, 5.70, 3.79 | | | convert_none, convert_8, convert_48 benches |
-| model: SNDR with no repeats, median of 20 dies (dB, own row) | 55.5 | 56.78 | 57.03 | 56.92 | model bench |
-| model: SNDR with 8 repeats (dB, own row) | 61 | 62.45 | 62.37 | 62.40 | model bench |
-| model: SNDR with 48 repeats (dB, own row) | 67 | 68.16 | 68.33 | 68.18 | model bench |
-| trip point without mismatch (mV, own row) | -1 to 1 | -0.12 | -0.20 | -0.02 | offset bench, core run |
+| routed controller, setup and hold slack at the slow library, 5% derate (ns) | 0 | 2.379, 0.216 | | | flow bench |
+| routed controller, setup and hold slack at the fast library, 5% derate (ns) | 0 | 6.253, 0.152 | | | flow bench |
+| routed controller power at tt, 16 repeats, one conversion's activity (uW, own row) | 20 | 18.54 | | | flow bench |
+| no repeats: six DC inputs, first conversion after release (LSB, own rows) | 3 | 0.48, 0.32 | | | convert_none bench |
+| 8 repeats: the same (LSB, own rows) | 3 | 0.67, 0.15 | | | convert_8 bench |
+| 48 repeats: the same (LSB, own rows) | 3 | 0.67, 0.15 | | | convert_48 bench |
+| analog power with none, 8 and 48 repeats (uW, own rows) | 15 | 7.25, 5.75, 3.82 | | | convert_none, convert_8, convert_48 benches |
+| model: SNDR with no repeats, median of 20 dies (dB, own row, open) | 55.5 | 55.69 | 56.65 | 54.55 | model bench |
+| model: SNDR with 8 repeats (dB, own row) | 61 | 62.10 | 62.04 | 61.02 | model bench |
+| model: SNDR with 48 repeats (dB, own row, open) | 67 | 66.77 | 66.66 | 63.47 | model bench |
+| trip point without mismatch (mV, own row) | -1 to 1 | 0.03 | 0.00 | 0.15 | offset bench, core run |
 | largest device voltage, switches (V, own row, open) | 1.95 | 1.99 | 1.94 | 2.04 | sampler bench |
-| largest device voltage, comparator (V, own row, open) | 1.95 | 1.91 | 1.82 | 2.01 | comparator bench |
+| largest device voltage, comparator (V, own row, open) | 1.95 | 1.89 | 1.83 | 1.995 | comparator bench |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high R and C) and fast_hot (ff, 1.9 V, 125 C, low R and C). The logic and flow rows have no analog corner and are printed under tt. Each bench also runs alone with `signoff sim signoff/rumle.toml BENCH --corner CORNER`.
 
-With the analog power and the model's SNDR at tt, the Walden figure of merit is 16.6 fJ/step and the Schreier figure 168.2 dB. With the gated controller's power added (23.2 uW in all) they are 78.3 fJ/step and 161.5 dB, where the ungated controller gave 233 fJ/step and 156.8 dB. The datasheet gives the same figures at every repeat count. The full list of rows, with what is still open, is in `signoff/pending`, and the datasheet (`doc/datasheet.md`) has every row and own figure at each corner with its run, the pins, formats and timing, and the crossings.
+With the analog power and the model's SNDR at tt, the Walden figure of merit is 18.5 fJ/step and the Schreier figure 167.4 dB. With the gated controller's power added (23.5 uW in all) they are 87.4 fJ/step and 160.6 dB, where the ungated controller would give 257 fJ/step and 155.9 dB. The datasheet gives the same figures at every repeat count. The full list of rows, with what is still open, is in `signoff/pending`, and the datasheet (`doc/datasheet.md`) has every row and own figure at each corner with its run, the pins, formats and timing, and the crossings.
 
 ![sine](doc/sine.png)
 
@@ -65,7 +66,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 
 `make build` draws the core into `build/gds/rumle_core.gds` and takes the controller through the stock flow into `build/flow/` (3 minutes on 8 cores with `NUM_CORES=8`). Outside CI:
 
-- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges.
+- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and the comparator bench alone at the rest of the supply and temperature crossings.
 - `make records` runs the model's recorded cases of the design review (noise forced, offset at +4 sigma, a saturated test input) and the converter at full scale at fast_hot.
 - `make linearity` runs the model's code-density test of one calibrated die.
 - `make plots PLOT_RUNS=build/signoff/rumle/spec` redraws the pictures in `doc/` from a signoff run, the linearity run and the crossings.
@@ -85,9 +86,9 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang
 | `rtl/` | the controller and its generated estimator table |
 | `flow/` | the controller's settings and constraints for the stock flow, and the testbench that gives its activity for the power figure |
 | `scripts/` | the script that runs the stock flow |
-| `bench/` | the ngspice testbenches and the block decks of the model and agree commands, the co-simulation wrapper, the block list that the converter and the crossings share, and the configurations of the crossings, the model's records and the full-scale record, which CI does not run |
+| `bench/` | the ngspice testbenches and the decks of the comparator, model and agree commands, the co-simulation wrapper, the block list that the converter and the crossings share, and the configurations of the crossings, the model's records and the full-scale record, which CI does not run |
 | `model/` | the real-number model of the analog half, its harness around the controller RTL, and the controller's self-checking bench and reset test |
-| `rumle/` | measurements, the table generator, the tester's calibration, the model, agree, logic, flow and linearity commands, the behavioural SAR, the netlist converter and the plots |
+| `rumle/` | measurements, the table generator, the tester's calibration, the comparator, model, agree, logic, flow and linearity commands, the behavioural SAR, the netlist converter and the plots |
 | `signoff/` | the sign-off configurations (`rumle.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design notes, the datasheet and its pictures |

@@ -21,6 +21,17 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 - **Output buffer nodes 74 mV below VSSA at ff, 1.9 V, -40 C (open).** The comparator's largest device voltage read 1.974 V at that crossing against 1.95 V. Buffers 1.5 times wider gave 1.958 V and were not kept. With the 0.84/1 um pair and low-threshold latch NMOS it reads 1.954 V. The case is the own row comparator_stress_ff_cold.
 - **Offset sigma rose to 8.8 mV.** The smaller input pair (1 x 0.55 um) and the short latch devices that the stress fixes need are the cause. Test mode no longer needs a bound on the offset, because the tester centres on it, and the own row comparator_offset holds sigma at 15 mV or less for the normal conversion range.
 
+## Comparator noise
+
+The noise figures in the notes above and under Core layout come from the window estimate that the comparator bench used until then. It integrated the pair's .noise density from CLKC falling until the latch nodes had fallen by 5%, and read 1.5 to 1.9 times the noise.
+
+- **The window ended while the pair was still fully sensitive.** The pair keeps its sensitivity until the latch regenerates, several nanoseconds after the latch nodes first move, and most of its weight lies after the window. The comparator bench now injects opposite charges on DP and DN, and on LP and LN, every 0.4 ns from CLKC falling to the read of the latch difference, and weights each device's .noise density at its bias by the square of that response. On the core of the time it read 0.193, 0.154 and 0.261 LSB at tt, slow_cold and fast_hot (comparator bench), under the locked floor.
+- **Temperature set most of the spread.** The pair integrated near threshold, where gm/I follows 1/T, and once Ctail had filled the 0.42/4 um weak path fed the latch about a microamp, so the pair went on integrating for nanoseconds after the latch nodes moved. The input pair now has the low threshold, which keeps it in strong inversion, and the weak path is 0.5 um long.
+- **The pair alone stayed under 0.3 LSB at the cold corners.** In strong inversion its gm/I is set by the input common mode less its threshold, and the charge that the latch needs is set by the capacitance of DP and LP, most of it wiring, so neither a shorter take-over nor a smaller pair raised it enough. Each drain now also carries a long device on the other input, which takes back about 0.3 of the signal current and adds its own noise. It is of the pair's type and bias, so the share holds over the corners: 0.338 to 0.523 LSB at the three corners (signoff) and within 0.3 to 0.6 LSB at the crossings (`make crossings`).
+- **Systematic offset from the cross-driven devices in one band.** With both in band D, DN had three stubs from band D across LN and DP two from band U across LP, and the trip point moved past the bench's 0.1 LSB decisions. They are now a second cross-coupled quad beside the pair's, so that each integrating node has as many stubs from either band. The clock gate also moved from 4 to 7 um away from the halves, because TAIL and RST, on the latch nodes' rows, met LN and not LP. The trip point without mismatch is 0.15 mV at worst (core's configuration).
+- **The second quad's stubs kicked the high latch node higher at the reset edge.** The LP and LN resets are now 2.2 um wide, and the comparator's largest device voltage is 1.995 V at fast_hot and 2.000 V at ff, 1.9 V, -40 C (comparator bench), down from 2.010 and 2.020 V. Both stay open against 1.95 V.
+- **The noise floor at the coldest crossing leaves 0.52 LSB at fast_hot.** The noise varies by a factor of about 1.8 over the crossings, mostly with temperature, so the locked 0.3 LSB at the coldest of them sets 0.41 LSB at tt. The tables are generated at that figure. The estimator window's 0.50 LSB and the mode rows at no repeats and at 48 repeats, which hold up to about 0.38 LSB, are missed at fast_hot (48 repeats at every corner) and stay open.
+
 ## Bootstrapped switch
 
 - **Power-down leakage of 348 nA per switch at ff and 125 C.** The 0.15 um PMOS devices leak about 190 nA/um there. Every PMOS in the switch is now 0.3 um long or more. The whole converter then draws 0.16 uA in power-down at fast_hot (powerdown bench), and no per-switch figure is kept.
@@ -119,19 +130,19 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
 ## Repeats per burst
 
-The model sets REP from its stimulus (`repeats 0`, `8`, `16` or `48`) while RSTN is held low, as it sets TEST_EN, and every wait follows the 16 + R cycles of a conversion. The model bench calibrates each die once by the tester's procedure at sixteen repeats, so model_calibration is judged there, and then converts the sine at every count with the same words. The sixteen-repeat records are unchanged (1024 conversions at the test sine and 1024 at the nearest prime cycle count), and their figures are the same as before (65.17, 65.01 and 65.24 dB). Every other count converts one record of 1024 conversions at the prime cycle count nearest the test sine at its own rate.
+The model sets REP from its stimulus (`repeats 0`, `8`, `16` or `48`) while RSTN is held low, as it sets TEST_EN, and every wait follows the 16 + R cycles of a conversion. The model bench calibrates each die once by the tester's procedure at sixteen repeats, so model_calibration is judged there, and then converts the sine at every count with the same words. The sixteen-repeat records are unchanged (1024 conversions at the test sine and 1024 at the nearest prime cycle count). Every other count converts one record of 1024 conversions at the prime cycle count nearest the test sine at its own rate.
 
 | repeats | REP | rate (kS/s) | sine (kHz) | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| none | 1 | 400 | 94.14 | 56.78 | 57.03 | 56.92 |
-| 8 | 2 | 266.7 | 93.49 | 62.45 | 62.37 | 62.40 |
-| 16 | 0 | 200 | 93.75 | 65.17 | 65.01 | 65.24 |
-| 48 | 3 | 100 | 94.04 | 68.16 | 68.33 | 68.18 |
+| none | 1 | 400 | 94.14 | 55.69 | 56.65 | 54.55 |
+| 8 | 2 | 266.7 | 93.49 | 62.10 | 62.04 | 61.02 |
+| 16 | 0 | 200 | 93.75 | 64.33 | 64.41 | 62.17 |
+| 48 | 3 | 100 | 94.04 | 66.77 | 66.66 | 63.47 |
 
-The figures are model SNDR in dB, the median of 20 dies, from `signoff sim signoff/rumle.toml model --corner CORNER` with three model processes (112 to 116 s a corner on the shared machine). The lowest die at 48 repeats reads 66.6 dB at tt. With the comparator noise forced to 0.40 LSB at tt (`make records`, noise_040), none reads 55.86, 8 reads 62.38 and 48 reads 66.11 dB, so the 48-repeat row is the first to go as the noise rises (R29).
+The figures are model SNDR in dB, the median of 20 dies, from `signoff sim signoff/rumle.toml model --corner CORNER` with three model processes (about 3 minutes a corner with the three corners side by side), with the comparator noise of 0.410, 0.338 and 0.523 LSB. The lowest die at 48 repeats reads 65.60 dB at tt. With the comparator noise forced to 0.40 LSB at tt (`make records`, noise_040), none reads 55.79, 8 reads 62.18 and 48 reads 66.91 dB, so the 48-repeat row is the first to go as the noise rises (R29).
 
 - **The test sine lies above the Nyquist frequency at 48 repeats.** The SNDR fit refuses a frequency above half the rate, so the 48-repeat record is undersampled: 94.04 kHz, which is 61 cycles of its 5.96 kHz alias in 1024 conversions, and the fit is made at the alias. For three dies a record at 45.6 kHz, below the Nyquist frequency, read within 0.7 dB of it either way.
-- **48 repeats lie 1.3 dB under the behavioural SAR (68.2 against 69.5 dB).** The loss is the capacitor mismatch that test mode leaves. With the true error words (rounded to 1/16 LSB), seeds 1, 9 and 11 read 68.8, 67.0 and 67.7 dB, and with no mismatch at all 69.6, 69.0 and 69.6 dB. C3 to C0 and the dummy are not calibrated (R26), and the rounding of the words adds to it. The input's feedthrough and the sampling terms take up to 0.8 dB more.
+- **48 repeats lay 1.3 dB under the behavioural SAR (68.2 against 69.5 dB) with the comparator of 0.33 LSB.** The loss is the capacitor mismatch that test mode leaves. With the true error words (rounded to 1/16 LSB), seeds 1, 9 and 11 read 68.8, 67.0 and 67.7 dB, and with no mismatch at all 69.6, 69.0 and 69.6 dB. C3 to C0 and the dummy are not calibrated (R26), and the rounding of the words adds to it. The input's feedthrough and the sampling terms take up to 0.8 dB more.
 - **Without repeats a conversion has no repeat to log.** The model's log then gives the tenth decision's top-plate difference in both of its top-plate columns.
 - **The analog model kept 32 comparisons a conversion.** A 48-repeat conversion makes 58, which the harness would have rejected, so it keeps 64.
 - **Icarus 13 has no `inside` expression.** The stimulus reader compares the count with each setting in turn.
@@ -142,14 +153,14 @@ The figures are model SNDR in dB, the median of 20 dies, from `signoff sim signo
 
 The convert decks share one body (bench/convert.inc), which takes the repeat count and sets REP, the conversion length of 16 + R cycles, the input steps and the length of the run from it. The convert bench runs sixteen repeats at every corner, and convert_none, convert_8 and convert_48 run the other counts at tt. Each deck converts the same six DC inputs, the first right after power-down release, on the extracted core with the DAC, SR latch and power cell as schematics and the controller RTL in Icarus. The post fails unless it finds exactly six conversions of 16 + R cycles, each with 10 + R comparator clock edges.
 
-| repeats | rate (kS/s) | DC inputs (LSB) | first conversion (LSB) | analog power (uW) | energy (pJ) | run time |
-|---|---|---|---|---|---|---|
-| none | 400 | 0.472 | 0.292 | 7.19 | 18.0 | 54 s |
-| 8 | 266.7 | 0.764 | 0.515 | 5.70 | 21.4 | 72 s |
-| 16 | 200 | 0.764 | 0.515 | 4.94 | 24.7 | 91 s |
-| 48 | 100 | 0.764 | 0.515 | 3.79 | 37.9 | 177 s |
+| repeats | rate (kS/s) | DC inputs (LSB) | first conversion (LSB) | analog power (uW) | energy (pJ) |
+|---|---|---|---|---|---|
+| none | 400 | 0.483 | 0.319 | 7.25 | 18.1 |
+| 8 | 266.7 | 0.674 | 0.149 | 5.75 | 21.6 |
+| 16 | 200 | 0.674 | 0.149 | 4.98 | 24.9 |
+| 48 | 100 | 0.674 | 0.149 | 3.82 | 38.2 |
 
-The figures are from `signoff sim -j 1 --samples 0 signoff/rumle.toml BENCH --corner tt` with BENCH convert_none, convert_8, convert and convert_48, and the run times are from the shared machine with a second simulation beside each. The analog power is that of VDDA and VREF over the five whole conversions after the first, integrated on the simulator's own time points from 3.25 cycles after the first DRDY edge, in a sampling phase where neither the DAC nor the comparator switches. At sixteen repeats it reads 4.94 uW against the sine bench's 4.93 uW. Each repeat costs about 0.42 pJ, one comparator decision.
+The figures are from `signoff run signoff/rumle.toml` (the convert_none, convert_8, convert and convert_48 benches at tt). The analog power is that of VDDA and VREF over the five whole conversions after the first, integrated on the simulator's own time points from 3.25 cycles after the first DRDY edge, in a sampling phase where neither the DAC nor the comparator switches. At sixteen repeats it reads 4.98 uW against the sine bench's 4.97 uW. Each repeat costs about 0.42 pJ, one comparator decision.
 
 - **Fixed step times do not carry over to other lengths.** The convert bench changes each input ten cycles before its conversion would start with the shortest reset delay. The conversions start 5.2 cycles after release at tt, so the steps land 16.8 cycles into the conversion before, in its repeats, where the bench measures the feedthrough (see Repeats and memory). The same rule would put the step 0.8 cycles into the conversion before at 16 cycles, which would then sample the next input, and into the decisions at 24 cycles. The other counts therefore step each input in cycle 2 of its own conversion, 3.2 cycles (500 ns) before the switch opens. Their post fails if an input moves between two cycles before its opening and its result. The sixteen-repeat bench keeps its steps, and its figures are unchanged.
 - **8 and 48 repeats give the same six codes as 16.** The residues of the six inputs lie far enough from the trip point that every repeat agrees, and each count's table gives the same bound of 13/16 LSB there. These benches therefore check the sequence, the DAC and the comparator at each length, while the inner table entries are covered by the logic bench and the model.

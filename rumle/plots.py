@@ -338,10 +338,10 @@ def noise_plot(plt, noise, crossings, locked, window, out):
         axes.annotate(f"{value:.3f}", (index, value), textcoords="offset points", xytext=(0, 6), ha="center", fontsize=6)
     axes.set_xticks(range(len(names)), names, rotation=35, ha="right", fontsize=7)
     axes.set_xlim(-0.5, len(names) - 0.5)
-    axes.set_ylim(0.25, 0.65)
+    axes.set_ylim(0.25, 0.72)
     axes.set_ylabel("noise (LSB rms)")
     axes.set_title("Comparator noise, extracted core, estimate from .noise", fontsize=10)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="upper center", ncol=2)
     save(fig, out)
 
 

@@ -71,7 +71,7 @@ make check    # what CI runs: builds from source, runs pytest and signoff on eve
 - `make linearity` runs the model's code-density test of one calibrated die.
 - `make plots PLOT_RUNS=build/signoff/rumle/spec` redraws the pictures in `doc/` from a signoff run, the linearity run and the crossings.
 
-Two whole runs of `.ci/run` on 8 cores, each from a clean clone with an empty HOME, took 31.6 and 28.6 minutes, the first over the specification's aim of 30. In the first, the rows of `signoff/rumle.toml` took 21.5 minutes and its planted faults 6, beside the core's configuration. On 2 cores it will take about three times as long.
+A whole run of `.ci/run` on 8 cores, from a clean clone with an empty HOME, took 37.4 minutes, over the specification's aim of 30. The rows of `signoff/rumle.toml` took 27.0 minutes and its planted faults 6.2, beside the core's configuration. signoff runs the locked rows first, so the sine runs at slow_cold and fast_hot, which only the own row function_corners needs, started 13 minutes in, behind the comparator bench and the model bench, which both run the noise estimate, and they set the end of the rows. On 2 cores it will take about three times as long.
 
 ## Tools
 

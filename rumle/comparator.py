@@ -23,7 +23,7 @@ NET_FILES = {"xcorep": "comparator_nets.txt", "xcoren": "comparator_nets_neg.txt
 # original was at every charged instant.
 NOISE_CORE = "xcore"
 COMPARATOR = f"v({NOISE_CORE}.xcmp."
-DENSITY_FREQUENCY = 1e9   # Hz, where the drain noise is white; flicker adds under 1%
+DENSITY_FREQUENCY = 1e9   # Hz, where the drain noise is white; flicker noise is left out
 
 
 def cells_file(folder, netlist):

@@ -415,7 +415,7 @@ R24 to R26 belong to the drawn DAC, which is not built yet.
    * - R30
      - major
      - The noise estimate's window ended while the input pair was still fully
-       sensitive, reading 1.5 to 1.9 times the noise; the comparator lay under
+       sensitive, reading 1.2 to 2.0 times the noise; the comparator lay under
        0.3 LSB.
      - Impulse-sensitivity estimate; cross-driven devices.
      - comparator_noise (comparator bench), ``make crossings``.

@@ -23,7 +23,7 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
 ## Comparator noise
 
-The noise figures in the notes above and under Core layout come from the window estimate that the comparator bench used until then. It integrated the pair's .noise density from CLKC falling until the latch nodes had fallen by 5%, and read 1.5 to 1.9 times the noise.
+The noise figures in the notes above and under Core layout come from the window estimate that the comparator bench used until then. It integrated the pair's .noise density from CLKC falling until the latch nodes had fallen by 5%, and read 1.2 to 2.0 times the noise (0.331, 0.314 and 0.322 LSB at tt, slow_cold and fast_hot, where the present estimate read 0.193, 0.154 and 0.261 LSB on the same core).
 
 - **The window ended while the pair was still fully sensitive.** The pair keeps its sensitivity until the latch regenerates, several nanoseconds after the latch nodes first move, and most of its weight lies after the window. The comparator bench now injects opposite charges on DP and DN, and on LP and LN, every 0.4 ns from CLKC falling to the read of the latch difference, and weights each device's .noise density at its bias by the square of that response. On the core of the time it read 0.193, 0.154 and 0.261 LSB at tt, slow_cold and fast_hot (comparator bench), under the locked floor.
 - **Temperature set most of the spread.** The pair integrated near threshold, where gm/I follows 1/T, and once Ctail had filled the 0.42/4 um weak path fed the latch about a microamp, so the pair went on integrating for nanoseconds after the latch nodes moved. The input pair now has the low threshold, which keeps it in strong inversion, and the weak path is 0.5 um long.

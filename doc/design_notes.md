@@ -25,7 +25,7 @@ Each design failure met while building RUMLE, with its cause and fix. Figures ar
 
 The noise figures in the notes above and under Core layout come from the window estimate that the comparator bench used until then. It integrated the pair's .noise density from CLKC falling until the latch nodes had fallen by 5%, and read 1.2 to 2.0 times the noise (0.331, 0.314 and 0.322 LSB at tt, slow_cold and fast_hot, where the present estimate read 0.193, 0.154 and 0.261 LSB on the same core).
 
-- **The window ended while the pair was still fully sensitive.** The pair keeps its sensitivity until the latch regenerates, several nanoseconds after the latch nodes first move, and most of its weight lies after the window. The comparator bench now injects opposite charges on DP and DN, and on LP and LN, every 0.4 ns from CLKC falling to the read of the latch difference, and weights each device's .noise density at its bias by the square of that response. On the core of the time it read 0.193, 0.154 and 0.261 LSB at tt, slow_cold and fast_hot (comparator bench), under the locked floor.
+- **The window ended while the pair was still fully sensitive.** The pair keeps its sensitivity until the latch regenerates, several nanoseconds after the latch nodes first move, and most of its weight lies after the window. The comparator bench now injects opposite charges on DP and DN, and on LP and LN, every 0.4 ns from CLKC falling to the read of the latch difference, and weights each device's .noise density at its bias by the square of that response. On the core of the time it read under the locked floor at every corner.
 - **Temperature set most of the spread.** The pair integrated near threshold, where gm/I follows 1/T, and once Ctail had filled the 0.42/4 um weak path fed the latch about a microamp, so the pair went on integrating for nanoseconds after the latch nodes moved. The input pair now has the low threshold, which keeps it in strong inversion, and the weak path is 0.5 um long.
 - **The pair alone stayed under 0.3 LSB at the cold corners.** In strong inversion its gm/I is set by the input common mode less its threshold, and the charge that the latch needs is set by the capacitance of DP and LP, most of it wiring, so neither a shorter take-over nor a smaller pair raised it enough. Each drain now also carries a long device on the other input, which takes back about 0.3 of the signal current and adds its own noise. It is of the pair's type and bias, so the share holds over the corners: 0.338 to 0.523 LSB at the three corners (signoff) and within 0.3 to 0.6 LSB at the crossings (`make crossings`).
 - **Systematic offset from the cross-driven devices in one band.** With both in band D, DN had three stubs from band D across LN and DP two from band U across LP, and the trip point moved past the bench's 0.1 LSB decisions. They are now a second cross-coupled quad beside the pair's, so that each integrating node has as many stubs from either band. The clock gate also moved from 4 to 7 um away from the halves, because TAIL and RST, on the latch nodes' rows, met LN and not LP. The trip point without mismatch is 0.15 mV at worst (core's configuration).

@@ -37,14 +37,6 @@ def cells_file(folder, netlist):
     return path
 
 
-def write_deck(folder, template, header, cells):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / Path(template).name
-    deck.write_text(decks.fill(decks.ROOT / template, header, cells))
-    return deck
-
-
 # DECISIONS, ENERGY AND STRESS
 
 def comparator_stress(folder, deck_text):
@@ -58,7 +50,7 @@ def comparator_stress(folder, deck_text):
 
 
 def decision_figures(folder, header, cells):
-    deck = write_deck(folder, DECISION_DECK, header, cells)
+    deck = decks.write(Path(folder) / Path(DECISION_DECK).name, DECISION_DECK, header, cells)
     decks.simulate(deck)
     read = lambda name: noise.read_figure(Path(folder) / "comparator_figures.txt", name)
     figures = {name: read(name) for name in
@@ -144,7 +136,7 @@ def read_densities(path, instants, count):
 def noise_figures(folder, header, cells):
     """Input-referred noise of the core's comparator at the corner of `header`, with its breakdown."""
     folder = Path(folder)
-    deck = write_deck(folder, NOISE_DECK, header, cells)
+    deck = decks.write(folder / Path(NOISE_DECK).name, NOISE_DECK, header, cells)
     decks.simulate(deck)
     found = noise.sensitivity(folder / "noise_read.txt", folder / "noise_charge.txt")
     reference = read_table(folder / "noise_reference.txt")
@@ -160,7 +152,7 @@ def noise_figures(folder, header, cells):
 
     variances = {}
     for index, device in enumerate(devices):
-        weight = noise.channel_weight(node_of(device.vectors["drain"]) or "", node_of(device.vectors["source"]) or "", found)
+        weight = noise.channel_weight(node_of(device.vectors["drain"]), node_of(device.vectors["source"]), found)
         variances[device.path] = noise.input_variance(found.times, weight, densities[:, index])
     sigma = noise.input_sigma(variances.values(), found.gain)
     notes = [f"{path}: {np.sqrt(variance) / abs(found.gain) / LSB:.4f} LSB"

@@ -43,6 +43,14 @@ def set_parameters(text, values):
     return text
 
 
+def write(deck, template, header, netlist):
+    """The filled template written to `deck`, its folder made where needed."""
+    deck = Path(deck)
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(fill(ROOT / template, header, netlist))
+    return deck
+
+
 def fill(template, header, netlist, values=None, root=ROOT):
     """A bench deck for signoff's corner: its header and cells in place of the two includes that name
     them, the parameters set, and the project's own includes made absolute."""

@@ -229,10 +229,7 @@ SAMPLING_OPENINGS = 16
 
 
 def write_deck(folder, name, header, netlist):
-    deck = Path(folder) / name / f"{name}.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(decks.fill(ROOT / BLOCKS[name], header, netlist))
-    return deck
+    return decks.write(Path(folder) / name / f"{name}.sp", BLOCKS[name], header, netlist)
 
 
 def hold_figures(path):
@@ -301,7 +298,7 @@ def measure_blocks(folder, noise=True, jobs=JOBS):
     settings = environment()
     folder = Path(folder)
     block_decks = [write_deck(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]) for name in BLOCKS]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(block_decks) + noise))) as pool:
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(block_decks) + (1 if noise else 0)))) as pool:
         runs = [pool.submit(decks.simulate, deck) for deck in block_decks]
         if noise:
             (folder / "noise").mkdir(parents=True, exist_ok=True)

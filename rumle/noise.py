@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-# Nodes whose differential sensitivity the charge runs measure, as (node, pair, sign): a charge on DN
-# moves the latch as much as the opposite charge on DP.
+# Nodes whose differential sensitivity the charge runs measure: the node pair (d or l) and its sign,
+# since a charge on DN moves the latch as much as the opposite charge on DP.
 SENSITIVE = {"dp": ("d", 1.0), "dn": ("d", -1.0), "lp": ("l", 1.0), "ln": ("l", -1.0)}
 
 

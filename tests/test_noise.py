@@ -138,8 +138,9 @@ def test_density_deck_copies_each_device():
     text = comparator.density_deck("/kit/header.sp", devices, [bias] * len(devices))
     assert text.count("noise v(o") == 2 * len(devices)
     assert f"Xm0 i0 g0 s0 b0 {devices[0].model} " in text
-    copy = next(line for line in text.splitlines() if line.startswith(f"Xm{devices.index(next(d for d in devices if d.path.endswith('xpair.xinp')))} "))
-    assert " l=1 " in copy + " "
+    index = [device.path for device in devices].index("xcore.xcmp.xpair.xinp")
+    copy = next(line for line in text.splitlines() if line.startswith(f"Xm{index} "))
+    assert "l=1" in copy.split()
 
 
 def test_densities_in_any_order(tmp_path):

@@ -70,7 +70,7 @@ A conversion takes 16 + R cycles. With no repeats the tenth decision is taken at
 
 ### Power-down
 
-PD is asynchronous. It turns off the controller's rail, pulls RSTN low, holds DOUT, DRDY, OVR and TPH low through the power cell's clamps, and puts every analog block in its idle state (switches in track with the bootstrap capacitor charged, the comparator in reset, the DAC in reset). A conversion under way is abandoned. At release the rail comes up first, RSTN rises after the reset delay below, and two flip-flops on CLK then start the first conversion at cycle 0, so the switch opens on the eighth rising CLK edge after RSTN rises. That first conversion is valid at every repeat count (wake rows below). TEST_EN, CAP_SEL and REP are changed only while PD is high, and a test sequence after release starts on the P side.
+PD is asynchronous. It turns off the controller's rail, pulls RSTN low, holds DOUT, DRDY, OVR and TPH low through the power cell's clamps, and puts every analog block in its idle state (switches open, with the bootstrap capacitor charged, so VINP and VINN are disconnected, the comparator in reset, the DAC in reset). A conversion under way is abandoned. At release the rail comes up first, RSTN rises after the reset delay below, and two flip-flops on CLK then start the first conversion at cycle 0, so the switch opens on the eighth rising CLK edge after RSTN rises. That first conversion is valid at every repeat count (wake rows below). TEST_EN, CAP_SEL and REP are changed only while PD is high, and a test sequence after release starts on the P side.
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|

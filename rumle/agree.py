@@ -251,8 +251,7 @@ def fill_deck(template, values, header, netlist, root, folder):
 
 def reset_lag(folder, header, netlist):
     """Cycles from the first release to the edge that starts the first conversion: RSTN, then two flip-flops."""
-    deck = folder / "reset.sp"
-    deck.write_text(decks.fill(decks.ROOT / RESET_DECK, header, netlist, {"trel": f"{RELEASE_CYCLES * CLOCK_PERIOD:.6g}"}))
+    deck = decks.write(folder / "reset.sp", RESET_DECK, header, netlist, {"trel": f"{RELEASE_CYCLES * CLOCK_PERIOD:.6g}"})
     text = decks.simulate(deck, folder / "reset.log")
     match = re.search(r"(?m)^trstn\s*=\s*(\S+)", text)
     if not match:

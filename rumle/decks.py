@@ -43,11 +43,11 @@ def set_parameters(text, values):
     return text
 
 
-def write(deck, template, header, netlist):
+def write(deck, template, header, netlist, values=None):
     """The filled template written to `deck`, its folder made where needed."""
     deck = Path(deck)
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(fill(ROOT / template, header, netlist))
+    deck.write_text(fill(ROOT / template, header, netlist, values))
     return deck
 
 
